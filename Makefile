@@ -1,0 +1,38 @@
+# papshift
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/papshift.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+include mk/counter.mk
+
+.PHONY: all deps sim test unit signoff fo4 crossings clean
+
+all: test
+
+# SET-UP
+deps:
+	@command -v ngspice > /dev/null || { echo "ngspice not found" >&2; exit 1; }
+	@command -v iverilog > /dev/null || { echo "iverilog not found" >&2; exit 1; }
+	@command -v $(SIGNOFF) > /dev/null || { echo "signoff not found" >&2; exit 1; }
+	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+# WHOLE CIRCUIT AT TYPICAL
+sim: deps cosim
+	$(SIGNOFF) sim $(CONFIG) whole --corner tt --samples 0
+
+# TESTS AND SIGN-OFF
+test: unit signoff
+
+unit: deps cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps cosim
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# DESIGN RUNS OUTSIDE CI
+fo4: deps
+	for corner in ss_hot sf_cold; do $(SIGNOFF) sim $(CONFIG) fo4 --corner $$corner --samples 0 || exit 1; done
+
+clean:
+	rm -rf build
