@@ -2,6 +2,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/papshift.toml
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/counter.mk
@@ -28,7 +29,7 @@ unit: deps cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: deps cosim
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
 
 # DESIGN RUNS OUTSIDE CI
 fo4: deps

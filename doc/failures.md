@@ -1,0 +1,44 @@
+# Design failures
+
+Each failure met while building papshift, with its cause and its fix.
+
+## First-cut latch too slow to follow 1 Gb/s
+- Seen: in the first cut (MN 16 um, MP 2 um, kick capacitors 30 fF, a four-stage lv buffer), the path bench gave 1019 ps rising delay at tt, and at ss_hot OUT did not complete three edges.
+- Cause: B rises only through MP2, and MP2 at 2 um charged about 80 fF of node capacitance (the MN2 drain, the reset devices, the driver's first stage and CB). The buffer also spent four lv stages before D.
+- Fix: the buffer became a NAND2 with one inverter to D and a transmission gate to DB (105 ps at tt), MP grew to 4 um with MN at 32 um to keep the flip at sf_cold, and the driver's first stage was skewed to a low switching point. The path is still slower than the 450 ps limit, so the delay rows stay pending.
+
+## Latch rise less fall moves by 200 ps across the corners
+- Seen: path.dcd_ps is -4 ps at tt, +70 ps at sf_cold, +130 ps at ss_hot, -67 ps at fs_hot and -43 ps at ff_hot.
+- Cause: the latch's rising edge is set by MP2 and its falling edge by MN2 less MP2, and the two move apart with the process skew and with VDD against VDDH, as the review of the plan foresaw.
+- Fix: none yet in the first cut. The dcd row stays pending.
+
+## Power bench stopped with "timestep too small"
+- Seen: the power bench aborted at 28.9 ns on the node of the bench drivers' ideal supply.
+- Cause: the sg13_lv bench drivers hung directly on an ideal source.
+- Fix: every bench feeds its drivers through 0.5 Ohm, as it feeds the IP's own supplies.
+
+## Whole-circuit bench ran twice and lost its counter
+- Seen: the second transient reported "This VVP simulation has already run and can not be reused".
+- Cause: in batch mode ngspice runs the deck's analysis again after a control block that holds its own `run`.
+- Fix: the control block runs once, writes the record and quits.
+
+## Bit slicer sampled on OUT's edges
+- Seen: a fixed sampling point 250 ps after mid-bit fell on OUT's edges for a path of 750 ps.
+- Cause: the sampling point was tied to the delay limit and not to the eye.
+- Fix: bench/post/bits.py samples each bit at the centre of OUT's own bit, from the median delay of OUT's crossings. The delay is judged by its own rows.
+
+## DDJ missed the first edge of a zero-delay record
+- Cause: the crossing search and the check that OUT starts low both began at t0.
+- Fix: both begin half a bit before t0.
+
+## Counter bench: unknown check failed on known values
+- Cause: Icarus returned 1 from `$isunknown` on a concatenation of CODE and VALID.
+- Fix: each output is checked on its own.
+
+## Counter bench: known answers off by one
+- Cause: the bench changed BIT's pattern on the rising edge that opens the window, racing the driver.
+- Fix: the pattern changes on a falling edge, three cycles before the window opens.
+
+## Co-simulated flip-flops stayed unknown
+- Cause: ngspice sets every Verilog input low at time zero without an event, so the asynchronous reset never acted. ngspice showed the unknown outputs as 0.
+- Fix: the co-simulation top holds the reset input high for the first picosecond, so the reset sees an edge.
