@@ -1,4 +1,3 @@
-* pap_buf: core-side data buffer, D = DIN and EN, DB its complement
 .subckt pap_buf DIN EN D DB VDD VSS
 
 * NAND2 OF DIN AND EN

@@ -1,7 +1,6 @@
-* pap_drv: two-stage hv inverter driver from B to OUT, with a matching dummy stage on A
 .subckt pap_drv A B OUT VDDH VSS
 
-* FIRST STAGE, switching point near VDDH/2
+* FIRST STAGE
 XN1 N1 B VSS VSS sg13_hv_nmos w=7u l=0.45u ng=2     ; strong, so a rising B is seen early
 XP1 N1 B VDDH VDDH sg13_hv_pmos w=7u l=0.4u ng=4    ; switching point below VDDH/2 balances the slow latch rise
 
@@ -10,7 +9,7 @@ XN1D N1D A VSS VSS sg13_hv_nmos w=7u l=0.45u ng=2
 XP1D N1D A VDDH VDDH sg13_hv_pmos w=7u l=0.4u ng=4
 
 * LAST STAGE
-* sized at ss_hot for 20-80 % edges near 120 ps into 150 fF plus the sampler
+* sized at ss_hot for 20-80 % edges near 130 ps into 150 fF plus the sampler
 XN2 OUT N1 VSS VSS sg13_hv_nmos w=20u l=0.45u ng=10
 XP2 OUT N1 VDDH VDDH sg13_hv_pmos w=40u l=0.4u ng=16
 

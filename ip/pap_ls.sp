@@ -1,4 +1,3 @@
-* pap_ls: capacitively kicked cross-coupled level shifter with reset to the OUT-low state
 .subckt pap_ls D DB EN A B VDD VDDH VSS
 
 * PULL-DOWNS, core-driven
@@ -6,7 +5,7 @@ XMN1 A D VSS VSS sg13_hv_nmos w=32u l=0.45u ng=8    ; sized at sf_cold, 0.26 V o
 XMN2 B DB VSS VSS sg13_hv_nmos w=32u l=0.45u ng=8
 
 * CROSS-COUPLED LOADS
-XMP1 A B VDDH VDDH sg13_hv_pmos w=4u l=0.4u ng=2     ; sets the rising edge, MN1 still wins by two at sf_cold
+XMP1 A B VDDH VDDH sg13_hv_pmos w=4u l=0.4u ng=2     ; sets the rising edge, MN1 wins by 1.6 at sf_cold before the kick
 XMP2 B A VDDH VDDH sg13_hv_pmos w=4u l=0.4u ng=2
 
 * KICK CAPACITORS
@@ -16,8 +15,8 @@ XCB B D cap_cmim w=4u l=4u
 
 * RESET DETECTOR
 * X is high whenever EN is low or VDD is absent
-XMRP X VSS VDDH VDDH sg13_hv_pmos w=0.5u l=8u       ; weak, long channel, about 2 uA when VDD is up
-XMRE X EN XS VSS sg13_hv_nmos w=1u l=0.45u          ; stack beats the weak pull-up by ten at sf_cold
+XMRP X VSS VDDH VDDH sg13_hv_pmos w=0.5u l=8u       ; weak, long channel, a few uA while enabled
+XMRE X EN XS VSS sg13_hv_nmos w=1u l=0.45u          ; the series pair still sinks several times the weak pull-up
 XMRV XS VDD VSS VSS sg13_hv_nmos w=1u l=0.45u
 XCX VDDH X cap_cmim w=2.6u l=2.6u                   ; 10 fF, makes X follow a fast VDDH ramp
 XMIN XB X VSS VSS sg13_hv_nmos w=1u l=0.45u         ; complement of X for the A-side reset
@@ -25,7 +24,7 @@ XMIP XB X VDDH VDDH sg13_hv_pmos w=1u l=0.4u
 
 * RESET DEVICES AND THEIR MIRRORS
 * both nodes carry one reset NMOS and one reset PMOS, so their loads match
-XMRB B X VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2     ; three times MP2 at full VDDH, sf_cold
+XMRB B X VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2     ; about three times MP2 at full VDDH, sf_cold
 XMRA A XB VDDH VDDH sg13_hv_pmos w=6u l=0.4u ng=2    ; forces A high, so MP2 is off
 XMDA A VSS VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2     ; dummy, matches MRB on B
 XMDB B VDDH VDDH VDDH sg13_hv_pmos w=6u l=0.4u ng=2   ; dummy, matches MRA on A

@@ -1,4 +1,3 @@
-* papshift: level-shifting segment driver with duty-cycle test sampler
 .include pap_buf.sp
 .include pap_ls.sp
 .include pap_drv.sp

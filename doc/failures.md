@@ -42,3 +42,20 @@ Each failure met while building papshift, with its cause and its fix.
 ## Co-simulated flip-flops stayed unknown
 - Cause: ngspice sets every Verilog input low at time zero without an event, so the asynchronous reset never acted. ngspice showed the unknown outputs as 0.
 - Fix: the co-simulation top holds the reset input high for the first picosecond, so the reset sees an edge.
+
+## VREF with only its cmim gave a large offset
+- Cause: SNS sat behind the divider's 7 kOhm and VREF behind 1 kOhm, so the kickback left about 50 mV of differential on the two inputs.
+- Fix: VREF passes an internal 6 kOhm rppd onto the cmim, so both inputs see the same source.
+
+## NOR latch loaded the comparator outputs by its held state
+- Cause: the SR latch's gates hung directly on ON and OP, so the held state gave the next decision 5 mV or more of hysteresis.
+- Fix: ON and OP drive equal inverters before the latch.
+
+## Divider ratio 0.3 % low
+- Cause: the rppd body effect on the seven R1 segments.
+- Fix: R2 is 0.3 % long, which gives 0.12499 at tt.
+
+## Comparator misses plus and minus 1 mV and decides late
+- Seen: 3 to 5 wrong decisions in 20 at every corner in bench/cmp.sp, decisions 430 to 740 ps after TCLK at tt and up to 1.2 ns at ss_hot, and an offset spread of about 5 mV sigma in 16 samples at tt.
+- Cause: the kickback charge of the input pair does not settle in the 1 ns reset phase behind the 7 kOhm sources, so a fraction of a percent of asymmetry leaves about 1 mV of memory that follows the last decision. Three devices in series at 1.2 V leave the latch about 0.1 V of overdrive, which makes regeneration slow.
+- Fix: none yet. Resizing the pair, tail and latch gained about 30 % in speed and no error. A double-tail comparator, whose input stage keeps its gate charge nearly the same in reset and evaluation, is the next attempt. The test mode itself still reads right, because SNS moves about 44 mV between neighbouring samples at the crossing.
