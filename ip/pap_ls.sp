@@ -1,16 +1,16 @@
 .subckt pap_ls D DB EN A B VDD VDDH VSS
 
 * PULL-DOWNS, core-driven
-XMN1 A D VSS VSS sg13_hv_nmos w=32u l=0.45u ng=8    ; sized at sf_cold, 0.26 V of overdrive against MP1
-XMN2 B DB VSS VSS sg13_hv_nmos w=32u l=0.45u ng=8
+XMN1 A D VSS VSS sg13_hv_nmos w=48u l=0.45u ng=24   ; 1.5 times MP1 at mid-rail, sf_cold; narrow fingers for the least drain area
+XMN2 B DB VSS VSS sg13_hv_nmos w=48u l=0.45u ng=24
 
 * CROSS-COUPLED LOADS
-XMP1 A B VDDH VDDH sg13_hv_pmos w=4u l=0.4u ng=2     ; sets the rising edge, MN1 wins by 1.6 at sf_cold before the kick
-XMP2 B A VDDH VDDH sg13_hv_pmos w=4u l=0.4u ng=2
+XMP1 A B VDDH VDDH sg13_hv_pmos w=6u l=0.4u ng=2     ; sets the latch rise, the largest that MN1 still beats at sf_cold
+XMP2 B A VDDH VDDH sg13_hv_pmos w=6u l=0.4u ng=2
 
 * KICK CAPACITORS
 * each edge of D pushes B up and A down as MN1 starts, so the flip does not wait on contention
-XCA A DB cap_cmim w=4u l=4u                         ; 24 fF, kick ratio near 0.4 on the loaded node
+XCA A DB cap_cmim w=4u l=4u                         ; 24 fF, a kick ratio near 0.15 on the loaded node
 XCB B D cap_cmim w=4u l=4u
 
 * RESET DETECTOR
@@ -24,9 +24,9 @@ XMIP XB X VDDH VDDH sg13_hv_pmos w=1u l=0.4u
 
 * RESET DEVICES AND THEIR MIRRORS
 * both nodes carry one reset NMOS and one reset PMOS, so their loads match
-XMRB B X VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2     ; about three times MP2 at full VDDH, sf_cold
-XMRA A XB VDDH VDDH sg13_hv_pmos w=6u l=0.4u ng=2    ; forces A high, so MP2 is off
-XMDA A VSS VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2     ; dummy, matches MRB on B
+XMRB B X VSS VSS sg13_hv_nmos w=9u l=0.45u ng=3     ; three times MP2 at full VDDH, sf_cold
+XMRA A XB VDDH VDDH sg13_hv_pmos w=6u l=0.4u ng=2    ; forces A high, so MP2 is off; nothing opposes it
+XMDA A VSS VSS VSS sg13_hv_nmos w=9u l=0.45u ng=3     ; dummy, matches MRB on B
 XMDB B VDDH VDDH VDDH sg13_hv_pmos w=6u l=0.4u ng=2   ; dummy, matches MRA on A
 
 * ESTIMATED WIRE LOAD
