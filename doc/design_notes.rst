@@ -46,10 +46,11 @@ First cut and its tuning
 ------------------------
 
 All figures are from bench/path.sp (third period of 1010 at 1 Gb/s, 150 fF
-plus the sampler), nominal devices. The first three attempts used a scratch
-copy of the path bench with the sampler replaced by its load (17.5 fF and
-64 kOhm), run directly with ngspice at the corner's models. The last row is
-the committed netlist under ``signoff sim signoff/papshift.toml path``.
+plus the sampler), nominal devices. The tuning attempts used a scratch copy
+of the path bench with the sampler replaced by its load (17.5 fF and
+64 kOhm), run directly with ngspice at each corner's models. The committed
+rows are from ``signoff sim signoff/papshift.toml path --corner C
+--samples 0`` on the netlists of their commit.
 
 ================================ ========= ======= ======= ======= ==========
 attempt                          corner    rise    fall    DCD     edges
@@ -58,39 +59,62 @@ attempt                          corner    rise    fall    DCD     edges
 1. plan sizes, 4-stage buffer,   tt        1019    644     -375    104 / 89
    MN 16 um, MP 2 um, CA 30 fF   sf_cold   1151    917     -234    83 / 83
                                  ss_hot    OUT did not toggle
-2. 2-stage buffer, MN 32 um,     tt        731     714     -17     96 / 109
-   MP 4 um, CA 24 fF             sf_cold   877     955     +78     77 / 91
-                                 ss_hot    1090    1186    +96     139 / 154
-3. split pre-drivers from B,     tt        658     758     +100    95 / 183
-   MN 24 um, MP 4 um             ss_hot    923     1284    +361    160 / 248
-4. committed: attempt 2 with a   tt        685     681     -4      87 / 98
-   low-threshold first stage     sf_cold   801     871     +70     68 / 81
-   and a 20 um last NMOS         ss_hot    1011    1141    +130    127 / 139
+2. first cut: 2-stage buffer,    tt        685     681     -4      87 / 98
+   MN 32 um, MP 4 um, CA 24 fF,  sf_cold   801     871     +70     68 / 81
+   low-threshold first stage     ss_hot    1011    1141    +130    127 / 139
                                  fs_hot    755     688     -67     114 / 124
                                  ff_hot    570     527     -43     79 / 92
+3. split pre-drivers from B,     tt        658     758     +100    95 / 183
+   each skewed for fast turn-off ss_hot    923     1284    +361    160 / 248
+4. split pre-drivers, one        tt        583     598             
+   started by A and one by B     ss_hot    889     999             257 / 444
+5. four-stage driver, taper 2.3  ss_hot    1251    1088            116 / 97
+6. kick capacitors of 96 fF      ss_hot    1002    993             135 / 137
+7. second cut: buffer twice as   tt        600     587     -13     88 / 102
+   strong, MN 48 um in narrow    sf_cold   660     697     +37     68 / 85
+   fingers, MP 6 um, CA 24 fF,   ss_hot    965     975     +10     130 / 145
+   last stage 17/36 um           fs_hot    670     619     -51     117 / 130
+                                 ff_hot    498     469     -29     79 / 96
 ================================ ========= ======= ======= ======= ==========
 
-The split pre-drivers of attempt 3 were built as the plan describes them
-only in part: both pre-drivers take B, and each was skewed toward fast
-turn-off. That removed the last stage's crowbar, but each pre-driver now
-carries one of the last stage's gates at a weaker drive, and the falling
-edge lost 300 ps at ss_hot. A pre-driver started by the falling latch node
-at each edge needs both edges of each last-stage gate to come from a falling
-node. A falls fast only at OUT's rising edge and B only at its falling edge,
-so each gate's other edge comes from a slow rising node, and the stage then
-fights its own last stage in a ratio. We have not found a static arrangement
-that avoids this, and the first cut keeps the two-stage driver.
+Attempt 4 overlaps the last stage's devices. Both latch nodes are low during
+either transition, so a static pre-driver turns the opposite device off only
+when the slow rising node arrives, and the crowbar took the power at tt to
+4.7 mW. Attempt 3 removed the crowbar but gave each last-stage gate a weaker
+edge. We keep the two-stage driver. With the kick capacitors at 6 fF the
+second cut was 40 ps faster at ss_hot, but the kick is the technique that
+sets this latch apart and its capacitors match better than the pull-downs,
+so we keep 24 fF and the kick ratio is now near 0.15.
 
-The latch's rise less fall moves by 200 ps across the corners (the dcd row's
-figure runs from -67 ps at fs_hot to +130 ps at ss_hot). It follows the
-ratio of MP2's current to MN2's, as the review of the plan predicted, and it
-is the largest open item after the delay.
+Why 450 ps is out of reach here
+-------------------------------
+
+The rising latch node sets a floor. For the latch to flip at sf_cold, MN
+must be about 1.5 times MP at mid-rail, with 31 uA/um for MN against
+169 uA/um for MP. So each um of MN allows about 9 uA of MP current at
+ss_hot, while it brings about 2 fF to the node (its drain, the loads'
+drains and gates, and the reset devices). The rising node then moves at no
+more than about 5 mV/ps whatever the scale, which is at least 200 ps to
+VDDH/2 with no external load. With about 130 ps for the buffer, 100 ps for
+the pull-down and 250 ps for two hv stages, the path comes to at least
+700 ps at ss_hot. The second cut reaches 965 ps there. Removing the reset
+devices, the dummy stage or the kick capacitors each gained only 20 to
+50 ps at ss_hot, so no single load dominates. Meeting the row needs a
+driver that switches on whichever latch node falls, which the static
+arrangement here cannot do, or an architecture other than the plan's.
+
+The latch's rise less fall still moves by about 90 ps across the corners
+(DCD from -51 ps at fs_hot to +37 ps at sf_cold). In the scratch deck the
+mismatch sigma of DCD over 16 samples was 5 to 12 ps, so the dcd row misses
+at the skewed corners. It follows the ratio of MP2's current to MN2's, as
+the review of the plan predicted.
 
 D and DB alignment
 ------------------
 
 The transmission gate in the DB path and the weak cross-coupled pair hold D
-against DB to 2 to 12 ps on the rising edge and 8 to 19 ps on the falling
-edge (skew_rise and skew_fall of the path bench). The falling edge misses
-the 5 ps row at every corner, because the NAND's pull-up drives DB through
-the gate faster than its series pull-down drives D through the inverter.
+against DB to within 8 ps at tt and ff_hot on the second cut, but the
+falling edge reaches 12 to 16 ps at fs_hot and ss_hot. D rises on a PMOS
+while DB falls on an NMOS, so the skewed corners move the two edges apart.
+A stronger D driver brought the falling edge at sf_cold from -34 ps to
+-6 ps.

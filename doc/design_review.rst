@@ -27,7 +27,9 @@ Faults found in the plan
        rebuilt in doc/design_notes.rst. The split pre-drivers were tried as a
        second cut.
      - bench/fo4.sp (``make fo4``); rows delay_rise and delay_fall at every
-       corner. Both miss (570 to 1141 ps) and are pending.
+       corner. Both miss (469 to 975 ps nominal on the second cut) and are
+       pending. The kick ratio came out near 0.15 and not 0.5, because larger
+       kick capacitors load the rising node as much as they help.
    * - R2
      - With VDD absent a weak reset NMOS races MP2 in subthreshold, and
        mismatch decides whether B latches high.
@@ -41,8 +43,8 @@ Faults found in the plan
      - VDD 1.08 V with VDDH 2.75 V at -20 C leaves MN 0.26 V of overdrive
        against the strongest MP, so a 2:1 margin falls to 1:1.
      - high
-     - Corner sf_cold is in CI; the latch ratio was sized there (MN 32 um
-       against MP 4 um).
+     - Corner sf_cold is in CI; the latch ratio was sized there (MN 48 um
+       against MP 6 um, 1.5 times at mid-rail).
      - Every row runs at sf_cold.
    * - R4
      - The latch's rise less fall follows MP2 against MN2 less MP2 and moves
@@ -50,8 +52,8 @@ Faults found in the plan
      - high
      - The kick carries part of the flip, and mismatch has 16 ps of the DCD
        budget. The split pre-drivers did not help (doc/design_notes.rst).
-     - Row dcd at five corners with 16 samples. It misses (nominal -67 to
-       +130 ps) and is pending.
+     - Row dcd at five corners with 16 samples. It misses (nominal -51 to
+       +37 ps, mismatch sigma 5 to 12 ps) and is pending.
    * - R5
      - Kickback moves VREF (25 fF behind 1 kOhm) far more than SNS (160 fF),
        a 10 to 20 mV offset on both edges.
@@ -75,8 +77,8 @@ Faults found in the plan
      - medium
      - Always-on transmission gate in the DB path and a weak cross-coupled
        pair between D and DB.
-     - Own rows skew_rise and skew_fall at every corner (5 ps). The falling
-       edge misses and both are pending.
+     - Own rows skew_rise and skew_fall at every corner (5 ps). The skewed
+       corners miss and both are pending.
    * - R8
      - A late decision and a clock-tree delay let the counter take the old
        bit on one sample and the new one on the next.

@@ -5,12 +5,12 @@ Each failure met while building papshift, with its cause and its fix.
 ## First-cut latch too slow to follow 1 Gb/s
 - Seen: in the first cut (MN 16 um, MP 2 um, kick capacitors 30 fF, a four-stage lv buffer), the path bench gave 1019 ps rising delay at tt, and at ss_hot OUT did not complete three edges.
 - Cause: B rises only through MP2, and MP2 at 2 um charged about 80 fF of node capacitance (the MN2 drain, the reset devices, the driver's first stage and CB). The buffer also spent four lv stages before D.
-- Fix: the buffer became a NAND2 with one inverter to D and a transmission gate to DB (105 ps at tt), MP grew to 4 um with MN at 32 um to keep the flip at sf_cold, and the driver's first stage was skewed to a low switching point. The path is still slower than the 450 ps limit, so the delay rows stay pending.
+- Fix: the buffer became a NAND2 with one inverter to D and a transmission gate to DB, MP grew to 6 um with MN at 48 um in narrow fingers to keep the flip at sf_cold, and the driver's first stage was skewed to a low switching point. The path is still slower than the 450 ps limit (965 ps at ss_hot), so the delay rows stay pending.
 
-## Latch rise less fall moves by 200 ps across the corners
-- Seen: path.dcd_ps is -4 ps at tt, +70 ps at sf_cold, +130 ps at ss_hot, -67 ps at fs_hot and -43 ps at ff_hot.
+## Latch rise less fall moves across the corners
+- Seen: on the first cut path.dcd_ps was -4 ps at tt, +70 ps at sf_cold, +130 ps at ss_hot, -67 ps at fs_hot and -43 ps at ff_hot.
 - Cause: the latch's rising edge is set by MP2 and its falling edge by MN2 less MP2, and the two move apart with the process skew and with VDD against VDDH, as the review of the plan foresaw.
-- Fix: none yet in the first cut. The dcd row stays pending.
+- Fix: the second cut narrowed it to -51 ps (fs_hot) to +37 ps (sf_cold) nominal, by a stronger latch and a first driver stage whose threshold moves against the latch with the process skew. With mismatch it still misses, and the dcd row stays pending.
 
 ## Power bench stopped with "timestep too small"
 - Seen: the power bench aborted at 28.9 ns on the node of the bench drivers' ideal supply.
@@ -59,3 +59,13 @@ Each failure met while building papshift, with its cause and its fix.
 - Seen: 3 to 5 wrong decisions in 20 at every corner in bench/cmp.sp, decisions 430 to 740 ps after TCLK at tt and up to 1.2 ns at ss_hot, and an offset spread of about 5 mV sigma in 16 samples at tt.
 - Cause: the kickback charge of the input pair does not settle in the 1 ns reset phase behind the 7 kOhm sources, so a fraction of a percent of asymmetry leaves about 1 mV of memory that follows the last decision. Three devices in series at 1.2 V leave the latch about 0.1 V of overdrive, which makes regeneration slow.
 - Fix: none yet. Resizing the pair, tail and latch gained about 30 % in speed and no error. A double-tail comparator, whose input stage keeps its gate charge nearly the same in reset and evaluation, is the next attempt. The test mode itself still reads right, because SNS moves about 44 mV between neighbouring samples at the crossing.
+
+## Split pre-drivers overlapped the last stage
+- Seen: with the last stage's PMOS gate started by A and its NMOS gate by B, the edges at ss_hot were 257 and 444 ps and the power at tt 4.8 mW.
+- Cause: both latch nodes are low during either transition, so a static pre-driver turns the opposite device off only when the slow rising node arrives.
+- Fix: rejected; the driver keeps two inverting stages from B.
+
+## Large kick capacitors gave no net gain
+- Seen: 96 fF kick capacitors left the ss_hot delay at 1002 ps.
+- Cause: each capacitor speeds the falling node but loads the rising one and the D driver.
+- Fix: 24 fF, about a kick ratio of 0.15.
