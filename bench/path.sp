@@ -7,7 +7,8 @@ VDDS vdds 0 {vdd}
 RVDD vdds vdd 0.5
 VDDHS vddhs 0 {vddh}
 RVDDH vddhs vddh 0.5
-VDDB vddb 0 {vdd}
+VDDBS vddbs 0 {vdd}
+RVDDB vddbs vddb 0.5
 
 * REFERENCE AND STOPPED TEST CLOCK
 VREFS vrefs 0 {vddh/16}
