@@ -95,8 +95,8 @@ Faults found in the plan
      - CODE is held after the first window and VALID stays high until
        TRST_N falls.
      - Counter bench checks CODE for three more windows while BIT moves.
-       The testmode bench reads CODE once; its second read three windows
-       later is not built yet (pending).
+       Own row code_hold reads CODE on transistors just after VALID and
+       three windows later (bench/testmode_hold.sp, tt).
    * - R10
      - A TCLK period of an odd number of ns reads K/2 for a 50 % input
        whatever its DCD.
