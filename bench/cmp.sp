@@ -78,17 +78,27 @@ CBIT BIT VSS 3f
 + +(b18<0.9*vdd)+(b19>0.1*vdd)'
 
 * DECISION TIME WHERE BIT TOGGLES
+* BIT is searched only up to the falling edge of its own cycle, so a late or missing toggle fails the measure.
 .func tr(k) {t0+k*per}
-.meas tran d6 trig v(tclk) val={vdd/2} td={tr(6)-0.3n} rise=1 targ v(bit) val={vdd/2} td={tr(6)} cross=1
-.meas tran d12 trig v(tclk) val={vdd/2} td={tr(12)-0.3n} rise=1 targ v(bit) val={vdd/2} td={tr(12)} cross=1
-.meas tran d13 trig v(tclk) val={vdd/2} td={tr(13)-0.3n} rise=1 targ v(bit) val={vdd/2} td={tr(13)} cross=1
-.meas tran d14 trig v(tclk) val={vdd/2} td={tr(14)-0.3n} rise=1 targ v(bit) val={vdd/2} td={tr(14)} cross=1
-.meas tran d15 trig v(tclk) val={vdd/2} td={tr(15)-0.3n} rise=1 targ v(bit) val={vdd/2} td={tr(15)} cross=1
-.meas tran d16 trig v(tclk) val={vdd/2} td={tr(16)-0.3n} rise=1 targ v(bit) val={vdd/2} td={tr(16)} cross=1
-.meas tran d17 trig v(tclk) val={vdd/2} td={tr(17)-0.3n} rise=1 targ v(bit) val={vdd/2} td={tr(17)} cross=1
-.meas tran d18 trig v(tclk) val={vdd/2} td={tr(18)-0.3n} rise=1 targ v(bit) val={vdd/2} td={tr(18)} cross=1
-.meas tran d19 trig v(tclk) val={vdd/2} td={tr(19)-0.3n} rise=1 targ v(bit) val={vdd/2} td={tr(19)} cross=1
-.meas tran decide_ps param='1e12*max(max(max(d6,d12),max(d13,d14)),max(max(d15,d16),max(max(d17,d18),d19)))'
+.meas tran c6 when v(tclk)={vdd/2} rise=1 from={tr(6)-0.3n} to={tr(6)+0.3n}
+.meas tran t6 when v(bit)={vdd/2} fall=1 from={tr(6)} to={tr(6)+per/2}
+.meas tran c12 when v(tclk)={vdd/2} rise=1 from={tr(12)-0.3n} to={tr(12)+0.3n}
+.meas tran t12 when v(bit)={vdd/2} rise=1 from={tr(12)} to={tr(12)+per/2}
+.meas tran c13 when v(tclk)={vdd/2} rise=1 from={tr(13)-0.3n} to={tr(13)+0.3n}
+.meas tran t13 when v(bit)={vdd/2} fall=1 from={tr(13)} to={tr(13)+per/2}
+.meas tran c14 when v(tclk)={vdd/2} rise=1 from={tr(14)-0.3n} to={tr(14)+0.3n}
+.meas tran t14 when v(bit)={vdd/2} rise=1 from={tr(14)} to={tr(14)+per/2}
+.meas tran c15 when v(tclk)={vdd/2} rise=1 from={tr(15)-0.3n} to={tr(15)+0.3n}
+.meas tran t15 when v(bit)={vdd/2} fall=1 from={tr(15)} to={tr(15)+per/2}
+.meas tran c16 when v(tclk)={vdd/2} rise=1 from={tr(16)-0.3n} to={tr(16)+0.3n}
+.meas tran t16 when v(bit)={vdd/2} rise=1 from={tr(16)} to={tr(16)+per/2}
+.meas tran c17 when v(tclk)={vdd/2} rise=1 from={tr(17)-0.3n} to={tr(17)+0.3n}
+.meas tran t17 when v(bit)={vdd/2} fall=1 from={tr(17)} to={tr(17)+per/2}
+.meas tran c18 when v(tclk)={vdd/2} rise=1 from={tr(18)-0.3n} to={tr(18)+0.3n}
+.meas tran t18 when v(bit)={vdd/2} rise=1 from={tr(18)} to={tr(18)+per/2}
+.meas tran c19 when v(tclk)={vdd/2} rise=1 from={tr(19)-0.3n} to={tr(19)+0.3n}
+.meas tran t19 when v(bit)={vdd/2} fall=1 from={tr(19)} to={tr(19)+per/2}
+.meas tran decide_ps param='1e12*max(max(max(t6-c6,t12-c12),max(t13-c13,t14-c14)),max(max(t15-c15,t16-c16),max(max(t17-c17,t18-c18),t19-c19)))'
 
 * REFERENCE DISTURBANCE
 .meas tran vrefhi max v(vref) from={tr(1)}

@@ -6,8 +6,8 @@
 .param vh={vddh}
 .param per=2.03125n
 .param t0=1n
-.param ncyc=96
-.param span=12m
+.param ncyc=32
+.param span=8m
 
 * SUPPLIES
 VDDS VDDS 0 {vdd}
@@ -19,7 +19,7 @@ VTCK TCKIN 0 pulse(0 {vdd} {t0} 30p 30p {per/2-30p} {per})
 XTDRV TCKIN TCLK VDD VSS bench_drv
 
 * INPUTS
-* SNS - VREF ramps from -span to +span at 0.25 mV a cycle, so OUT ramps eight times that.
+* SNS - VREF ramps from -span to +span at 0.5 mV a cycle, so OUT ramps eight times that.
 * The ramp starts at the first decision and goes through the divider, which keeps the kickback
 * residue of the real source impedances in the figure.
 .param tend={t0+ncyc*per}

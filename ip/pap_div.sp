@@ -1,4 +1,3 @@
-* PAP_DIV
 .subckt pap_div OUT SNS VSS
 
 * R1 AS SEVEN SEGMENTS OF R2
