@@ -118,3 +118,36 @@ falling edge reaches 12 to 16 ps at fs_hot and ss_hot. D rises on a PMOS
 while DB falls on an NMOS, so the skewed corners move the two edges apart.
 A stronger D driver brought the falling edge at sf_cold from -34 ps to
 -6 ps.
+
+Comparator
+----------
+
+The first comparator was the single-stack PMOS-input StrongARM of the plan.
+It decided too late and kept a memory of its last decision (doc/failures.md),
+so we replaced it by a double-tail variant of the same family. The PMOS input
+pair (16 um by 0.4 um) resets its drains low while TCLK is low, and its drains
+drive NMOS devices in series with the latch's NMOS pair, so the latch draws
+no current until the first stage has gain. A NAND3 of TCLK and both latch
+outputs switches the input stage's tail off as soon as the latch decides.
+The pair then never reaches full inversion, which keeps its channel charge
+and so the kickback small. The NOR SR latch holds BIT through the reset
+phase as before, and VREF still passes a 6 kOhm rppd onto a cmim of about
+C1 + C2, so both inputs see the same source.
+
+======== ======== =========== =========
+corner   errors   decide (ps) kick (mV)
+======== ======== =========== =========
+tt       0        551         15.9
+sf_cold  0        706         14.7
+ss_hot   0        865         11.6
+fs_hot   0        464         16.5
+ff_hot   0        390         22.0
+======== ======== =========== =========
+
+These figures are from ``signoff sim`` of bench/cmp.sp at each corner, on a
+scratch configuration with the same netlist. The offset over 16 fixed-seed
+samples is 6.0 mV at three sigma at tt
+(``signoff sim signoff/papshift.toml offset --corner tt --samples 16``),
+just over the 6 mV that the test-mode budget allows. The next step is a
+longer NMOS under the latch and a wider pair, checked again for decision
+time at ss_hot, where 865 ps leaves 150 ps before TCLK falls.

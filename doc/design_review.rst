@@ -62,15 +62,18 @@ Faults found in the plan
        the comparator, so both inputs see the divider's impedance.
      - Row code_error at every corner with duty 0.5 and 0.4; own row
        cmp_errors (SNS at VREF plus and minus 1 mV behind the real
-       impedances), which misses and is pending.
+       impedances). The first single-stack comparator missed it; the
+       double-tail comparator that replaced it makes no error at any
+       corner, and own row cmp_decide holds its decision before TCLK
+       falls.
    * - R6
      - An offset moves both crossings, so it costs 2 Vos / slope and not
        Vos / slope.
      - medium
      - The budget counts both edges and the pair is sized for 6 mV at three
        sigma.
-     - Own row cmp_offset with 16 samples at every corner. It misses and is
-       pending.
+     - Own row cmp_offset with 16 samples at every corner. It misses
+       narrowly (6.0 mV at three sigma at tt) and is pending.
    * - R7
      - D needs one inversion more than DB, and one lv stage of skew gives
        about -50 ps of DCD.
@@ -145,5 +148,5 @@ Case found in a second reading
      - A mismatch run on the comparator itself. The model will take the
        measured offset once it exists.
      - Own row cmp_offset: offset.vos_mv within 6 mV at three sigma of 16
-       fixed-seed samples at every corner. It misses and is pending; the
-       model input is pending with the model.
+       fixed-seed samples at every corner. It misses narrowly and is
+       pending; the model input is pending with the model.

@@ -55,17 +55,25 @@ Each failure met while building papshift, with its cause and its fix.
 - Cause: the rppd body effect on the seven R1 segments.
 - Fix: R2 is 0.3 % long, which gives 0.12499 at tt.
 
-## Comparator misses plus and minus 1 mV and decides late
-- Seen: 3 to 5 wrong decisions in 20 at every corner in bench/cmp.sp, decisions 430 to 740 ps after TCLK at tt and up to 1.2 ns at ss_hot, and an offset spread of about 5 mV sigma in 16 samples at tt.
-- Cause: the kickback charge of the input pair does not settle in the 1 ns reset phase behind the 7 kOhm sources, so a fraction of a percent of asymmetry leaves about 1 mV of memory that follows the last decision. Three devices in series at 1.2 V leave the latch about 0.1 V of overdrive, which makes regeneration slow.
-- Fix: none yet. Resizing the pair, tail and latch gained about 30 % in speed and no error. A double-tail comparator, whose input stage keeps its gate charge nearly the same in reset and evaluation, is the next attempt. The test mode itself still reads right, because SNS moves about 44 mV between neighbouring samples at the crossing.
+## Comparator missed plus and minus 1 mV and decided late
+- Seen: the first single-stack StrongARM made 3 to 5 wrong decisions in 20 at every corner in bench/cmp.sp, decided 430 to 740 ps after TCLK at tt and up to 1.2 ns at ss_hot, and spread about 5 mV sigma in 16 offset samples at tt.
+- Cause: the input pair's channel charge swung by tens of fC between reset and evaluation, and behind the 7 kOhm sources it did not settle in the 1 ns reset phase, so about 1 mV of memory followed the last decision. Three devices in series at 1.2 V left the latch about 0.1 V of overdrive.
+- Fix: a double-tail arrangement. The PMOS input stage drives NMOS devices in series with the latch's NMOS pair, and a NAND3 of TCLK and both latch outputs cuts the input stage's tail once the latch decides, so the pair never reaches full inversion. It makes no wrong decision at any corner and decides in 390 to 865 ps.
 
-## Split pre-drivers overlapped the last stage
-- Seen: with the last stage's PMOS gate started by A and its NMOS gate by B, the edges at ss_hot were 257 and 444 ps and the power at tt 4.8 mW.
-- Cause: both latch nodes are low during either transition, so a static pre-driver turns the opposite device off only when the slow rising node arrives.
-- Fix: rejected; the driver keeps two inverting stages from B.
+## Double-tail latch regenerated its own mismatch
+- Seen: over 12 mV of offset in 15 of 16 samples with a clocked latch tail.
+- Cause: the latch started regenerating before the first stage had built any gain.
+- Fix: the latch has no clocked tail and draws its current only through the devices that the first stage drives.
 
-## Large kick capacitors gave no net gain
-- Seen: 96 fF kick capacitors left the ss_hot delay at 1002 ps.
-- Cause: each capacitor speeds the falling node but loads the rising one and the D driver.
-- Fix: 24 fF, about a kick ratio of 0.15.
+## First double-tail cut alternated its decisions at ss_hot
+- Cause: 0.5 um drain resets also had to drain the tail through the pair, and the precharge fought the drains, so nothing settled within the reset phase.
+- Fix: 1.5 um drain resets and 1 um precharge devices.
+
+## A wider first-stage tail gave 12 errors at ss_hot
+- Cause: the first stage's drains saturated before the latch decided.
+- Fix: the tail stays at 3 um.
+
+## Decision-time measure took the next toggle
+- Seen: decide_ps read 2.75 ns when a decision was missing.
+- Cause: the measure searched past the decision's own clock cycle.
+- Fix: each toggle is searched only between its own TCLK rising edge and half a period later, so a missing toggle fails the run.
