@@ -14,7 +14,7 @@ EN  ---> (lv NAND,          (hv latch,       (two hv   |
           gate)              reset)           dummy)   |
                                                        v
                           VREF ---> pap_cmp <--SNS-- pap_div
-                          TCLK ---> (StrongARM,      (rppd, cmim, OUT/8)
+                          TCLK ---> (double tail,    (rppd, cmim, OUT/8)
                                      SR latch)
                                         |
                                        BIT ---> pap_counter (RTL, K = 64) ---> CODE[6:0], VALID
@@ -26,7 +26,7 @@ EN  ---> (lv NAND,          (hv latch,       (two hv   |
 | pap_ls | ip/pap_ls.sp | sg13_hv, cap_cmim | cross-coupled latch with core-driven pull-downs, kick capacitors CA (DB to A) and CB (D to B), reset detector that forces B low and A high when EN is low or VDD is absent |
 | pap_drv | ip/pap_drv.sp | sg13_hv | two inverting stages from B to OUT, equal dummy first stage on A |
 | pap_div | ip/pap_div.sp | rppd, cap_cmim | compensated divider, SNS = OUT/8 |
-| pap_cmp | ip/pap_cmp.sp | sg13_lv, rppd, cap_cmim | PMOS-input StrongARM comparator and NOR SR latch, VREF network matched to SNS |
+| pap_cmp | ip/pap_cmp.sp | sg13_lv, rppd, cap_cmim | PMOS-input double-tail comparator of the StrongARM family with a NOR SR latch, VREF network matched to SNS |
 | pap_counter | rtl/pap_counter.sv | SystemVerilog | accumulate-and-dump counter, BIT taken on TCLK's falling edge, CODE and VALID held until TRST_N falls |
 | papshift | ip/papshift.sp | | top level that the benches include |
 
