@@ -35,7 +35,9 @@ Faults found in the plan
        mismatch decides whether B latches high.
      - high
      - X's complement drives an hv PMOS that forces A high while the NMOS
-       forces B low. Both nodes carry the same reset and dummy devices.
+       forces B low. Both nodes carry the same reset and dummy devices. X
+       follows a ramp through a 60 fF cmim and XB is held low by a 20 fF
+       cmim, because the own row below failed at sf_cold without them.
      - Row powerup_hold at every corner and ramp; own row powerup_mismatch
        with 8 samples at sf_cold and fs_hot on the 1 us ramp. The case with
        MP2's threshold moved 3 sigma is not built yet (pending).

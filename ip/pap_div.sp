@@ -14,7 +14,7 @@ XR2 SNS VSS VSS rppd w=0.5u l=15.55u                    ; 8 kOhm, 0.3 % long for
 
 * COMPENSATION
 XC1 OUT SNS cap_cmim w=3.85u l=3.85u                     ; 20 fF plus the share that cancels the R1 substrate capacitance
-XC2 SNS VSS cap_cmim w=9u l=9u                          ; 140 fF less the comparator input and the R2 substrate capacitance
+XC2 SNS VSS cap_cmim w=8.8u l=8.8u                      ; 140 fF less the comparator input and the R2 substrate capacitance, trimmed at tt
 
 * ESTIMATED WIRE LOADS
 CWSNS SNS VSS 2f                                        ; estimated wire load

@@ -16,11 +16,12 @@ XCB B D cap_cmim w=4u l=4u
 * RESET DETECTOR
 * X is high whenever EN is low or VDD is absent
 XMRP X VSS VDDH VDDH sg13_hv_pmos w=0.5u l=8u       ; weak, long channel, a few uA while enabled
-XMRE X EN XS VSS sg13_hv_nmos w=1u l=0.45u          ; the series pair still sinks several times the weak pull-up
-XMRV XS VDD VSS VSS sg13_hv_nmos w=1u l=0.45u
-XCX VDDH X cap_cmim w=2.6u l=2.6u                   ; 10 fF, makes X follow a fast VDDH ramp
+XMRE X EN XS VSS sg13_hv_nmos w=3u l=0.45u          ; releases X within a few ns at ss_hot against XCX
+XMRV XS VDD VSS VSS sg13_hv_nmos w=3u l=0.45u
+XCX VDDH X cap_cmim w=6.3u l=6.3u                   ; 60 fF, X follows a VDDH ramp before the weak pull-up conducts
 XMIN XB X VSS VSS sg13_hv_nmos w=1u l=0.45u         ; complement of X for the A-side reset
 XMIP XB X VDDH VDDH sg13_hv_pmos w=1u l=0.4u
+XCXB XB VSS cap_cmim w=3.6u l=3.6u                  ; 20 fF, holds XB low so MRA acts from the start of a ramp
 
 * RESET DEVICES AND THEIR MIRRORS
 * both nodes carry one reset NMOS and one reset PMOS, so their loads match

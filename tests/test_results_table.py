@@ -24,12 +24,20 @@ def test_one_value_per_corner(tmp_path):
     assert "| power | <= 3 mW | 2.354 |" in text
 
 
-def test_three_sigma_spread_in_both_orders(tmp_path):
-    for order in (["10", "20", "30"], ["30", "20", "10"]):
-        lines = [f"dcd,ss_hot sample {n},{v},ps,schematic" for n, v in enumerate(order, 1)]
+def test_three_sigma_bounds_in_both_orders(tmp_path):
+    for order in (["-31.5", "5.9"], ["5.9", "-31.5"]):
+        lines = [f'dcd,"ss_hot, 3sigma of 16 samples",{v},ps,schematic' for v in order]
         values = results_table.read_values(write(tmp_path / "v.csv", lines))
         row = results_table.table(ROWS, values).splitlines()[2]
-        assert row.split(" | ")[4] == "-10 to 50 (3 sigma)"
+        assert row.split(" | ")[4] == "-31.5 to 5.9 (3 sigma)"
+
+
+def test_samples_spread_in_both_orders(tmp_path):
+    rows = [{"name": "hold", "max": 0.1, "unit": "V"}]
+    for order in (["0.004", "0.009", "0.006"], ["0.009", "0.006", "0.004"]):
+        lines = [f"hold,sf_cold ramp=1u sample {n},{v},V,schematic" for n, v in enumerate(order, 1)]
+        text = results_table.table(rows, results_table.read_values(write(tmp_path / "v.csv", lines)))
+        assert "| hold (ramp=1u) | <= 0.1 V |  | 0.004 to 0.009 (3 samples) |" in text
 
 
 def test_at_values_get_their_own_line(tmp_path):
@@ -41,7 +49,7 @@ def test_at_values_get_their_own_line(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["power,nokit,1,mW,schematic", "power,tt,abc,mW,schematic",
-                                  "power,tt sample x,1,mW,schematic"])
+                                  "power,tt sample x,1,mW,schematic", 'power,"tt, odd",1,mW,schematic'])
 def test_garbled_values_fail(tmp_path, line):
     with pytest.raises(results_table.TableError):
         results_table.read_values(write(tmp_path / "v.csv", [line]))
@@ -51,3 +59,9 @@ def test_missing_file_fails(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools" / "results_table.py"), str(tmp_path / "none.csv")],
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0 and not result.stdout
+
+
+def test_one_bound_alone_fails(tmp_path):
+    values = results_table.read_values(write(tmp_path / "v.csv", ['dcd,"tt, 3sigma of 16 samples",5,ps,schematic']))
+    with pytest.raises(results_table.TableError):
+        results_table.table(ROWS, values)

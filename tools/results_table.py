@@ -1,7 +1,6 @@
 """Markdown table of every row's figure at each corner, from signoff's values.csv."""
 import argparse
 import csv
-import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -27,22 +26,30 @@ def read_rows(config):
 
 
 def split_where(where):
-    """Corner, the at-values and the sample number of a values.csv place."""
+    """Corner, the at-values and the kind of a values.csv place.
+
+    A place is "CORNER [AT ...]" for one run, "CORNER [AT ...] sample N" for one
+    mismatch sample, or "CORNER [AT ...], 3sigma of N samples" for the two
+    bounds of a statistic.
+    """
+    kind = "run"
+    if "," in where:
+        where, statistic = where.split(",", 1)
+        if not statistic.strip().endswith("samples"):
+            raise TableError(f"unknown statistic in {where!r}")
+        kind = "bounds"
     words = where.split()
     if not words or words[0] not in CORNERS:
         raise TableError(f"unknown corner in {where!r}")
-    sample = None
     if len(words) >= 2 and words[-2] == "sample":
-        try:
-            sample = int(words[-1])
-        except ValueError:
-            raise TableError(f"bad sample number in {where!r}") from None
-        words = words[:-2]
-    return words[0], " ".join(words[1:]), sample
+        if not words[-1].isdigit():
+            raise TableError(f"bad sample number in {where!r}")
+        words, kind = words[:-2], "samples"
+    return words[0], " ".join(words[1:]), kind
 
 
 def read_values(path):
-    """{(row, at): {corner: [values]}} from values.csv."""
+    """{(row, at): {corner: (kind, [values])}} from values.csv."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
@@ -52,12 +59,12 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise TableError(f"{path}: needs the columns row, where and value")
         for line in reader:
-            corner, at, _ = split_where(line["where"])
+            corner, at, kind = split_where(line["where"])
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):
                 raise TableError(f"{path}: value {line['value']!r} of {line['row']} is not a number") from None
-            found.setdefault((line["row"], at), {}).setdefault(corner, []).append(value)
+            found.setdefault((line["row"], at), {}).setdefault(corner, (kind, []))[1].append(value)
     return found
 
 
@@ -70,14 +77,15 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if "unit" in row else "")
 
 
-def cell(values, statistic):
-    """One value as printed, or the spread of a mismatch run."""
-    if len(values) == 1:
+def cell(kind, values):
+    """One value as printed, the bounds of a statistic, or the spread of samples."""
+    if kind == "run" and len(values) == 1:
         return f"{values[0]:.4g}"
-    if statistic == "3sigma":
-        mean, sigma = statistics.fmean(values), statistics.stdev(values)
-        return f"{mean - 3 * sigma:.4g} to {mean + 3 * sigma:.4g} (3 sigma)"
-    return f"{min(values):.4g} to {max(values):.4g}"
+    if kind == "bounds" and len(values) == 2:
+        return f"{min(values):.4g} to {max(values):.4g} (3 sigma)"
+    if kind == "samples" and values:
+        return f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
+    raise TableError(f"{len(values)} values of kind {kind} at one place")
 
 
 def table(rows, values):
@@ -87,7 +95,7 @@ def table(rows, values):
         for at in places:
             found = values.get((row["name"], at), {})
             name = row["name"] + (f" ({at})" if at else "") + (" (stretch)" if row.get("stretch") else "")
-            cells = [cell(found[c], row.get("statistic")) if c in found else "" for c in CORNERS]
+            cells = [cell(*found[c]) if c in found else "" for c in CORNERS]
             lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

@@ -77,3 +77,13 @@ Each failure met while building papshift, with its cause and its fix.
 - Seen: decide_ps read 2.75 ns when a decision was missing.
 - Cause: the measure searched past the decision's own clock cycle.
 - Fix: each toggle is searched only between its own TCLK rising edge and half a period later, so a missing toggle fails the run.
+
+## Power-up race lost at sf_cold with mismatch
+- Seen: in the first whole CI run, the own row powerup_mismatch read up to 0.99 V on OUT in 4 of 8 samples at sf_cold on the 1 us ramp, while the nominal run stayed below 0.05 V.
+- Cause: X followed VDDH only through the weak long-channel PMOS, which barely conducts below about 1 V at -20 C, so X lagged at half of VDDH. XB sat between two devices that were both off and rose with VDDH, so MRA never forced A high. MP2, fast at sf, then pulled B up until X caught up near VDDH = 1 V.
+- Fix: XCX grew from 10 fF to 60 fF, so X follows the ramp capacitively, and a 20 fF cmim holds XB at ground, so MRA forces A high from the start of the ramp. The EN stack grew to 3 um so X still releases within a few ns at ss_hot. All 8 samples now stay below 10 mV.
+
+## Divider out of compensation after the comparator change
+- Seen: div.flat_pct reached 3.7 % at sf_cold and fs_hot in the first whole CI run, against 3 %.
+- Cause: the double-tail comparator's input pair loads SNS differently from the first comparator, so R1 C1 no longer equalled R2 C2 at tt, and the cmim corners added to the error.
+- Fix: C2 trimmed from 9 um to 8.8 um square, which gives 0.03 % at tt and at most 1.8 % at the corners.
