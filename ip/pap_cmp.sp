@@ -57,7 +57,7 @@ XBP BIT QB VDD VDD sg13_lv_pmos w=2u l=0.13u
 * VRI copies the divider source seen from SNS (7 kOhm with the 1 kOhm outside, and C1 + C2),
 * so the kickback settles alike on both inputs and stays common mode.
 XRREF VREF VRI VSS rppd w=0.5u l=11.5u                    ; 6 kOhm
-XCREF VRI VSS cap_cmim w=9.9u l=9.9u                      ; C1 + C2 less the wire load
+XCREF VRI VSS cap_cmim w=9.72u l=9.72u                    ; C1 + C2 less the wire load, equal to the SNS side within a few fF
 
 * ESTIMATED WIRE LOADS
 CWCKB CKB VSS 1f

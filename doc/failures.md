@@ -87,3 +87,8 @@ Each failure met while building papshift, with its cause and its fix.
 - Seen: div.flat_pct reached 3.7 % at sf_cold and fs_hot in the first whole CI run, against 3 %.
 - Cause: the double-tail comparator's input pair loads SNS differently from the first comparator, so R1 C1 no longer equalled R2 C2 at tt, and the cmim corners added to the error.
 - Fix: C2 trimmed from 9 um to 8.8 um square, which gives 0.03 % at tt and at most 1.8 % at the corners.
+
+## Comparator lost plus and minus 1 mV after the divider trim
+- Seen: in the next whole CI run, bench/cmp.sp missed a decision at four of five corners once C2 was trimmed by 5 fF.
+- Cause: the comparator resolves 1 mV only while the VRI network matches the SNS network, so that the kickback settles alike on both inputs. A 4 % difference in capacitance was enough to leave a differential residue of about 1 mV.
+- Fix: the VRI cmim was reduced by the same 5 fF (9.72 um square). The comparator's dependence on this match stays a risk for layout, where the two networks must be drawn alike.
