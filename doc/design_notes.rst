@@ -134,20 +134,20 @@ and so the kickback small. The NOR SR latch holds BIT through the reset
 phase as before, and VREF still passes a 6 kOhm rppd onto a cmim of about
 C1 + C2, so both inputs see the same source.
 
-======== ======== =========== =========
-corner   errors   decide (ps) kick (mV)
-======== ======== =========== =========
-tt       0        551         15.9
-sf_cold  0        706         14.7
-ss_hot   0        865         11.6
-fs_hot   0        464         16.5
-ff_hot   0        390         22.0
-======== ======== =========== =========
+======== ======== ===========
+corner   errors   decide (ps)
+======== ======== ===========
+tt       0        551
+sf_cold  0        705
+ss_hot   0        864
+fs_hot   0        463
+ff_hot   0        391
+======== ======== ===========
 
-These figures are from ``signoff sim`` of bench/cmp.sp at each corner, on a
-scratch configuration with the same netlist. The offset over 16 fixed-seed
-samples is 6.0 mV at three sigma at tt
-(``signoff sim signoff/papshift.toml offset --corner tt --samples 16``),
-just over the 6 mV that the test-mode budget allows. The next step is a
+These figures are from the CI run of commit ac0c47f (bench/cmp.sp at each
+corner). The offset over 16 fixed-seed samples, as mean plus three sigma,
+is 6.0 mV at tt, 5.4 mV at sf_cold, 5.8 mV at ss_hot, 8.3 mV at fs_hot and
+9.0 mV at ff_hot in the same run, against the 6 mV that the test-mode
+budget allows. The next step is a
 longer NMOS under the latch and a wider pair, checked again for decision
 time at ss_hot, where 865 ps leaves 150 ps before TCLK falls.

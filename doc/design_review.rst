@@ -74,8 +74,8 @@ Faults found in the plan
      - medium
      - The budget counts both edges and the pair is sized for 6 mV at three
        sigma.
-     - Own row cmp_offset with 16 samples at every corner. It misses
-       narrowly (6.0 mV at three sigma at tt) and is pending.
+     - Own row cmp_offset with 16 samples at every corner. It misses (6.0 mV
+       at three sigma at tt, 9.0 mV at ff_hot) and is pending.
    * - R7
      - D needs one inversion more than DB, and one lv stage of skew gives
        about -50 ps of DCD.
@@ -150,5 +150,5 @@ Case found in a second reading
      - A mismatch run on the comparator itself. The model will take the
        measured offset once it exists.
      - Own row cmp_offset: offset.vos_mv within 6 mV at three sigma of 16
-       fixed-seed samples at every corner. It misses narrowly and is
-       pending; the model input is pending with the model.
+       fixed-seed samples at every corner. It misses at tt and the fast
+       corners and is pending; the model input is pending with the model.
