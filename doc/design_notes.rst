@@ -21,11 +21,15 @@ ff_hot   57.6         180.2
 ======== ============ ============
 
 The hv stage costs 2.3 times the lv stage at ss_hot, and the latch's
-pull-down sees VDD on an hv gate. At ss_hot the hv NMOS gives 25 uA/um with
-its gate at VDD against 212 uA/um at full VDDH, and the hv PMOS gives
-86 uA/um. The last stage needs 40 um of PMOS and 20 um of NMOS for 20-80 %
-edges near 130 ps into 150 fF plus the sampler at ss_hot, which is about
-100 fF of gate. Rebuilt from these figures, the split at ss_hot is:
+pull-down sees VDD on an hv gate. In an operating-point run of single
+1 um devices at the ss_hot models (a scratch deck run directly with
+ngspice), the hv NMOS gives 25 uA/um with its gate at VDD against
+212 uA/um at full VDDH, and the hv PMOS gives 86 uA/um. A scratch run of
+the last stage alone with a 100 ps input ramp at ss_hot showed that it
+needs about 36 um of PMOS and 17 um of NMOS for 20-80 % edges below
+150 ps into 150 fF plus the sampler, which is about 100 fF of gate.
+Rebuilt from these figures, the split at ss_hot is (the measured column
+comes from the scratch path deck described below, on the first cut):
 
 ============ =================== ==============================================
 stage        rebuilt (ps)        measured on the first cut, ss_hot (ps)
@@ -91,7 +95,8 @@ Why 450 ps is out of reach here
 
 The rising latch node sets a floor. For the latch to flip at sf_cold, MN
 must be about 1.5 times MP at mid-rail, with 31 uA/um for MN against
-169 uA/um for MP. So each um of MN allows about 9 uA of MP current at
+169 uA/um for MP (operating-point runs of single devices at the sf_cold
+models, scratch deck). So each um of MN allows about 9 uA of MP current at
 ss_hot, while it brings about 2 fF to the node (its drain, the loads'
 drains and gates, and the reset devices). The rising node then moves at no
 more than about 5 mV/ps whatever the scale, which is at least 200 ps to
@@ -99,12 +104,13 @@ VDDH/2 with no external load. With about 130 ps for the buffer, 100 ps for
 the pull-down and 250 ps for two hv stages, the path comes to at least
 700 ps at ss_hot. The second cut reaches 965 ps there. Removing the reset
 devices, the dummy stage or the kick capacitors each gained only 20 to
-50 ps at ss_hot, so no single load dominates. Meeting the row needs a
+50 ps at ss_hot in the scratch path deck, so no single load dominates. Meeting the row needs a
 driver that switches on whichever latch node falls, which the static
 arrangement here cannot do, or an architecture other than the plan's.
 
 The latch's rise less fall still moves by about 90 ps across the corners
-(DCD from -51 ps at fs_hot to +37 ps at sf_cold). In the scratch deck the
+(nominal DCD from -51 ps at fs_hot to +37 ps at sf_cold, from the
+``signoff sim`` rows of attempt 7). In the scratch deck the
 mismatch sigma of DCD over 16 samples was 5 to 12 ps, so the dcd row misses
 at the skewed corners. It follows the ratio of MP2's current to MN2's, as
 the review of the plan predicted.
@@ -112,12 +118,13 @@ the review of the plan predicted.
 D and DB alignment
 ------------------
 
-The transmission gate in the DB path and the weak cross-coupled pair hold D
-against DB to within 8 ps at tt and ff_hot on the second cut, but the
-falling edge reaches 12 to 16 ps at fs_hot and ss_hot. D rises on a PMOS
+In the CI run of ac0c47f, the transmission gate in the DB path and the
+weak cross-coupled pair hold D against DB to within 8 ps at tt and ff_hot
+on the second cut, but the falling edge reaches 12 to 16 ps at fs_hot and
+ss_hot. D rises on a PMOS
 while DB falls on an NMOS, so the skewed corners move the two edges apart.
-A stronger D driver brought the falling edge at sf_cold from -34 ps to
--6 ps.
+A stronger D driver brought the falling edge at sf_cold from -34 ps
+(``signoff sim`` of the first cut) to -6 ps (the same CI run).
 
 Comparator
 ----------
@@ -151,3 +158,14 @@ is 6.0 mV at tt, 5.4 mV at sf_cold, 5.8 mV at ss_hot, 8.3 mV at fs_hot and
 budget allows. The next step is a
 longer NMOS under the latch and a wider pair, checked again for decision
 time at ss_hot, where 865 ps leaves 150 ps before TCLK falls.
+
+Open risks
+----------
+
+- The NOR SR latch of pap_cmp has no defined power-up state. It settled in
+  every transient run so far, but nothing sets its direction.
+- X takes 3.4 ns to fall and XB 5.2 ns to rise after EN rises at ss_hot
+  (a scratch rerun of the CI path deck of ac0c47f with two more measures),
+  so data is valid about 6 ns after EN. The datasheet will give this time.
+- The power row averages 16 ns (eight data periods) and not a whole
+  K-sample window, and the counter draws no current in it.

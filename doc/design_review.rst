@@ -5,7 +5,10 @@ The plan was reviewed before design work by reading and hand calculation.
 The table keeps each fault with its failing case, its severity, the fix now
 in the design, and the row, bench or run that covers it. Where the cover is
 not built yet, the table says so, and signoff/pending lists it. Rows named
-below are in signoff/papshift.toml and its included limits.
+below are in signoff/papshift.toml and its included limits. The failing
+cases keep the reviewers' hand figures for the plan. Every other figure is
+from the CI run of commit ac0c47f (schematic), except where a cell names
+another run.
 
 Faults found in the plan
 ------------------------
@@ -29,7 +32,8 @@ Faults found in the plan
      - bench/fo4.sp (``make fo4``); rows delay_rise and delay_fall at every
        corner. Both miss (469 to 975 ps nominal on the second cut) and are
        pending. The kick ratio came out near 0.15 and not 0.5, because larger
-       kick capacitors load the rising node as much as they help.
+       kick capacitors load the rising node as much as they help (scratch
+       path deck, doc/design_notes.rst).
    * - R2
      - With VDD absent a weak reset NMOS races MP2 in subthreshold, and
        mismatch decides whether B latches high.
@@ -37,7 +41,8 @@ Faults found in the plan
      - X's complement drives an hv PMOS that forces A high while the NMOS
        forces B low. Both nodes carry the same reset and dummy devices. X
        follows a ramp through a 60 fF cmim and XB is held low by a 20 fF
-       cmim, because the own row below failed at sf_cold without them.
+       cmim, because the own row below failed at sf_cold without them (CI
+       run of f0390b2, doc/failures.md).
      - Row powerup_hold at every corner and ramp; own row powerup_mismatch
        with 8 samples at sf_cold and fs_hot on the 1 us ramp. The case with
        MP2's threshold moved 3 sigma is not built yet (pending).
@@ -46,7 +51,8 @@ Faults found in the plan
        against the strongest MP, so a 2:1 margin falls to 1:1.
      - high
      - Corner sf_cold is in CI; the latch ratio was sized there (MN 48 um
-       against MP 6 um, 1.5 times at mid-rail).
+       against MP 6 um, 1.5 times at mid-rail in a scratch operating-point
+       run).
      - Every row runs at sf_cold.
    * - R4
      - The latch's rise less fall follows MP2 against MN2 less MP2 and moves
@@ -54,8 +60,9 @@ Faults found in the plan
      - high
      - The kick carries part of the flip, and mismatch has 16 ps of the DCD
        budget. The split pre-drivers did not help (doc/design_notes.rst).
-     - Row dcd at five corners with 16 samples. It misses (nominal -51 to
-       +37 ps, mismatch sigma 5 to 12 ps) and is pending.
+     - Row dcd at five corners with 16 samples. It misses (mean and three
+       sigma reach -70.5 ps at fs_hot and +59.4 ps at sf_cold) and is
+       pending.
    * - R5
      - Kickback moves VREF (25 fF behind 1 kOhm) far more than SNS (160 fF),
        a 10 to 20 mV offset on both edges.
@@ -115,13 +122,14 @@ Faults found in the plan
        the first power table came to 3.2 mW.
      - medium
      - Per-node budget with the counter from its Liberty, 2.6 mW in all.
-     - Row power at tt. The counter runs co-simulated and draws no current
+     - Row power at tt (2.59 mW). The counter runs co-simulated and draws no current
        in that bench until its routed netlist exists (pending).
    * - R12
      - The routed counter leaks 0.25 to 0.6 uA at ff and 85 C.
      - low
      - The lv share of idle current is 0.6 uA with the counter at half.
-     - Row idle_current at ff_hot, for now without the counter (pending).
+     - Row idle_current at ff_hot (0.24 uA), for now without the counter
+       (pending).
    * - R13
      - Extracted runs and faults at every corner bring CI near 35 minutes
        on 8 cores.

@@ -17,7 +17,7 @@ XPT DB VSS NX VDD sg13_lv_pmos w=20u l=0.13u ng=4
 
 * D TO DB ALIGNMENT
 * weak cross-coupled inverters pull the earlier edge toward the later one
-XNK1 D DB VSS VSS sg13_lv_nmos w=1u l=0.13u        ; a twentieth of the D driver, so it never holds an edge
+XNK1 D DB VSS VSS sg13_lv_nmos w=1u l=0.13u        ; about a twentieth of the D driver, so it never holds an edge
 XPK1 D DB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNK2 DB D VSS VSS sg13_lv_nmos w=1u l=0.13u
 XPK2 DB D VDD VDD sg13_lv_pmos w=2u l=0.13u

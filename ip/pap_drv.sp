@@ -3,7 +3,7 @@
 * FIRST STAGE
 * switching point set well below VDDH/2, because B rises on MP2 alone and falls fast on MN2
 XN1 N1 B VSS VSS sg13_hv_nmos w=7.5u l=0.45u ng=2   ; strong, so a slow rising B is seen early
-XP1 N1 B VDDH VDDH sg13_hv_pmos w=6.5u l=0.4u ng=4  ; sized with XN2 to centre the DCD spread between sf_cold and fs_hot
+XP1 N1 B VDDH VDDH sg13_hv_pmos w=6.5u l=0.4u ng=4  ; sized with XN2 against the DCD spread between sf_cold and fs_hot
 
 * DUMMY FIRST STAGE ON A
 XN1D N1D A VSS VSS sg13_hv_nmos w=7.5u l=0.45u ng=2

@@ -15,8 +15,8 @@ XCB B D cap_cmim w=4u l=4u
 
 * RESET DETECTOR
 * X is high whenever EN is low or VDD is absent
-XMRP X VSS VDDH VDDH sg13_hv_pmos w=0.5u l=8u       ; weak, long channel, a few uA while enabled
-XMRE X EN XS VSS sg13_hv_nmos w=3u l=0.45u          ; releases X within a few ns at ss_hot against XCX
+XMRP X VSS VDDH VDDH sg13_hv_pmos w=0.5u l=8u       ; weak, long channel, loses to the EN stack
+XMRE X EN XS VSS sg13_hv_nmos w=3u l=0.45u          ; X falls 3.4 ns and XB rises 5.2 ns after EN at ss_hot
 XMRV XS VDD VSS VSS sg13_hv_nmos w=3u l=0.45u
 XCX VDDH X cap_cmim w=6.3u l=6.3u                   ; 60 fF, X follows a VDDH ramp before the weak pull-up conducts
 XMIN XB X VSS VSS sg13_hv_nmos w=1u l=0.45u         ; complement of X for the A-side reset

@@ -1,29 +1,29 @@
 # Design failures
 
-Each failure met while building papshift, with its cause and its fix.
+Each failure met while building papshift, with its cause and its fix, and the run where it was seen. A scratch run is a direct ngspice run of a copy of a bench at one corner's models. A `signoff sim` run is one bench at one corner on the netlist of that time. A CI run is `bash .ci/run` on a clean clone of the commit named.
 
 ## First-cut latch too slow to follow 1 Gb/s
-- Seen: in the first cut (MN 16 um, MP 2 um, kick capacitors 30 fF, a four-stage lv buffer), the path bench gave 1019 ps rising delay at tt, and at ss_hot OUT did not complete three edges.
+- Seen: in the first cut (MN 16 um, MP 2 um, kick capacitors 30 fF, a four-stage lv buffer), a scratch copy of the path bench gave 1019 ps rising delay at tt, and at ss_hot OUT did not complete three edges.
 - Cause: B rises only through MP2, and MP2 at 2 um charged about 80 fF of node capacitance (the MN2 drain, the reset devices, the driver's first stage and CB). The buffer also spent four lv stages before D.
-- Fix: the buffer became a NAND2 with one inverter to D and a transmission gate to DB, MP grew to 6 um with MN at 48 um in narrow fingers to keep the flip at sf_cold, and the driver's first stage was skewed to a low switching point. The path is still slower than the 450 ps limit (965 ps at ss_hot), so the delay rows stay pending.
+- Fix: the buffer became a NAND2 with one inverter to D and a transmission gate to DB, MP grew to 6 um with MN at 48 um in narrow fingers to keep the flip at sf_cold, and the driver's first stage was skewed to a low switching point. The path is still slower than the 450 ps limit (965 ps at ss_hot in the CI run of ac0c47f), so the delay rows stay pending.
 
 ## Latch rise less fall moves across the corners
-- Seen: on the first cut path.dcd_ps was -4 ps at tt, +70 ps at sf_cold, +130 ps at ss_hot, -67 ps at fs_hot and -43 ps at ff_hot.
+- Seen: on the first cut, `signoff sim` of the path bench at each corner gave path.dcd_ps of -4 ps at tt, +70 ps at sf_cold, +130 ps at ss_hot, -67 ps at fs_hot and -43 ps at ff_hot.
 - Cause: the latch's rising edge is set by MP2 and its falling edge by MN2 less MP2, and the two move apart with the process skew and with VDD against VDDH, as the review of the plan foresaw.
-- Fix: the second cut narrowed it to -51 ps (fs_hot) to +37 ps (sf_cold) nominal, by a stronger latch and a first driver stage whose threshold moves against the latch with the process skew. With mismatch it still misses, and the dcd row stays pending.
+- Fix: the second cut narrowed it to -51 ps (fs_hot) to +37 ps (sf_cold) nominal in `signoff sim` of the path bench, by a stronger latch and a first driver stage whose threshold moves against the latch with the process skew. With mismatch it still misses, and the dcd row stays pending.
 
 ## Power bench stopped with "timestep too small"
-- Seen: the power bench aborted at 28.9 ns on the node of the bench drivers' ideal supply.
+- Seen: `signoff sim` of the power bench at tt aborted at 28.9 ns on the node of the bench drivers' ideal supply.
 - Cause: the sg13_lv bench drivers hung directly on an ideal source.
 - Fix: every bench feeds its drivers through 0.5 Ohm, as it feeds the IP's own supplies.
 
 ## Whole-circuit bench ran twice and lost its counter
-- Seen: the second transient reported "This VVP simulation has already run and can not be reused".
+- Seen: `signoff sim` of the whole bench at tt reported in its second transient "This VVP simulation has already run and can not be reused".
 - Cause: in batch mode ngspice runs the deck's analysis again after a control block that holds its own `run`.
 - Fix: the control block runs once, writes the record and quits.
 
 ## Bit slicer sampled on OUT's edges
-- Seen: a fixed sampling point 250 ps after mid-bit fell on OUT's edges for a path of 750 ps.
+- Seen: a fixed sampling point 250 ps after mid-bit fell on OUT's edges for the first cut, whose latency the whole bench measured as 753 ps at tt (`signoff sim`).
 - Cause: the sampling point was tied to the delay limit and not to the eye.
 - Fix: bench/post/bits.py samples each bit at the centre of OUT's own bit, from the median delay of OUT's crossings. The delay is judged by its own rows.
 
@@ -44,51 +44,74 @@ Each failure met while building papshift, with its cause and its fix.
 - Fix: the co-simulation top holds the reset input high for the first picosecond, so the reset sees an edge.
 
 ## VREF with only its cmim gave a large offset
-- Cause: SNS sat behind the divider's 7 kOhm and VREF behind 1 kOhm, so the kickback left about 50 mV of differential on the two inputs.
+- Cause: SNS sat behind the divider's 7 kOhm and VREF behind 1 kOhm, so the kickback left about 50 mV of offset (scratch runs of bench/cmp.sp at tt).
 - Fix: VREF passes an internal 6 kOhm rppd onto the cmim, so both inputs see the same source.
 
 ## NOR latch loaded the comparator outputs by its held state
-- Cause: the SR latch's gates hung directly on ON and OP, so the held state gave the next decision 5 mV or more of hysteresis.
+- Cause: the SR latch's gates hung directly on ON and OP, so the held state gave the next decision 5 mV or more of hysteresis (scratch runs of bench/cmp.sp at tt).
 - Fix: ON and OP drive equal inverters before the latch.
 
 ## Divider ratio 0.3 % low
+- Seen: a ratio of 0.12464 at tt in `signoff sim` of bench/div.sp.
 - Cause: the rppd body effect on the seven R1 segments.
-- Fix: R2 is 0.3 % long, which gives 0.12499 at tt.
+- Fix: R2 is 0.3 % long, which gives 0.12499 at tt in the same bench.
 
 ## Comparator missed plus and minus 1 mV and decided late
-- Seen: the first single-stack StrongARM made 3 to 5 wrong decisions in 20 at every corner in bench/cmp.sp, decided 430 to 740 ps after TCLK at tt and up to 1.2 ns at ss_hot, and spread about 5 mV sigma in 16 offset samples at tt.
+- Seen: the first single-stack StrongARM made 3 to 5 wrong decisions in 20 at every corner in `signoff sim` of bench/cmp.sp, decided 430 to 740 ps after TCLK at tt and up to 1.2 ns at ss_hot in scratch runs with probes on its latch, and spread about 5 mV sigma in 16 samples of `signoff sim` of bench/offset.sp at tt.
 - Cause: the input pair's channel charge swung by tens of fC between reset and evaluation, and behind the 7 kOhm sources it did not settle in the 1 ns reset phase, so about 1 mV of memory followed the last decision. Three devices in series at 1.2 V left the latch about 0.1 V of overdrive.
-- Fix: a double-tail arrangement. The PMOS input stage drives NMOS devices in series with the latch's NMOS pair, and a NAND3 of TCLK and both latch outputs cuts the input stage's tail once the latch decides, so the pair never reaches full inversion. It makes no wrong decision at any corner and decides in 390 to 865 ps.
+- Fix: a double-tail arrangement. The PMOS input stage drives NMOS devices in series with the latch's NMOS pair, and a NAND3 of TCLK and both latch outputs cuts the input stage's tail once the latch decides, so the pair never reaches full inversion. It makes no wrong decision at any corner and decides in 391 to 864 ps (CI run of ac0c47f).
 
 ## Double-tail latch regenerated its own mismatch
-- Seen: over 12 mV of offset in 15 of 16 samples with a clocked latch tail.
+- Seen: over 12 mV of offset in 15 of 16 samples with a clocked latch tail (scratch runs with the kit's mismatch sections at tt).
 - Cause: the latch started regenerating before the first stage had built any gain.
 - Fix: the latch has no clocked tail and draws its current only through the devices that the first stage drives.
 
 ## First double-tail cut alternated its decisions at ss_hot
+- Seen: 6 wrong decisions in 20 at ss_hot (scratch run of bench/cmp.sp).
 - Cause: 0.5 um drain resets also had to drain the tail through the pair, and the precharge fought the drains, so nothing settled within the reset phase.
 - Fix: 1.5 um drain resets and 1 um precharge devices.
 
 ## A wider first-stage tail gave 12 errors at ss_hot
+- Seen: a 5 um tail in a scratch run of bench/cmp.sp at ss_hot.
 - Cause: the first stage's drains saturated before the latch decided.
 - Fix: the tail stays at 3 um.
 
 ## Decision-time measure took the next toggle
-- Seen: decide_ps read 2.75 ns when a decision was missing.
+- Seen: decide_ps read 2.75 ns when a decision was missing (`signoff sim` of bench/cmp.sp at tt on the first comparator).
 - Cause: the measure searched past the decision's own clock cycle.
 - Fix: each toggle is searched only between its own TCLK rising edge and half a period later, so a missing toggle fails the run.
 
 ## Power-up race lost at sf_cold with mismatch
-- Seen: in the first whole CI run, the own row powerup_mismatch read up to 0.99 V on OUT in 4 of 8 samples at sf_cold on the 1 us ramp, while the nominal run stayed below 0.05 V.
+- Seen: in the CI run of f0390b2, the own row powerup_mismatch read up to 0.99 V on OUT in 4 of 8 samples at sf_cold on the 1 us ramp, while the nominal run stayed below 0.05 V.
 - Cause: X followed VDDH only through the weak long-channel PMOS, which barely conducts below about 1 V at -20 C, so X lagged at half of VDDH. XB sat between two devices that were both off and rose with VDDH, so MRA never forced A high. MP2, fast at sf, then pulled B up until X caught up near VDDH = 1 V.
-- Fix: XCX grew from 10 fF to 60 fF, so X follows the ramp capacitively, and a 20 fF cmim holds XB at ground, so MRA forces A high from the start of the ramp. The EN stack grew to 3 um so X still releases within a few ns at ss_hot. All 8 samples now stay below 10 mV.
+- Fix: XCX grew from 10 fF to 60 fF, so X follows the ramp capacitively, and a 20 fF cmim holds XB at ground, so MRA forces A high from the start of the ramp. The EN stack grew to 3 um so X still releases within a few ns at ss_hot. All 8 samples now stay below 10 mV (CI run of ac0c47f).
 
 ## Divider out of compensation after the comparator change
-- Seen: div.flat_pct reached 3.7 % at sf_cold and fs_hot in the first whole CI run, against 3 %.
+- Seen: div.flat_pct reached 3.7 % at sf_cold and fs_hot in the CI run of f0390b2, against 3 %.
 - Cause: the double-tail comparator's input pair loads SNS differently from the first comparator, so R1 C1 no longer equalled R2 C2 at tt, and the cmim corners added to the error.
-- Fix: C2 trimmed from 9 um to 8.8 um square, which gives 0.03 % at tt and at most 1.8 % at the corners.
+- Fix: C2 trimmed from 9 um to 8.8 um square, which gives 0.03 % at tt and at most 1.8 % at the corners (CI run of ac0c47f).
 
 ## Comparator lost plus and minus 1 mV after the divider trim
-- Seen: in the next whole CI run, bench/cmp.sp missed a decision at four of five corners once C2 was trimmed by 5 fF.
+- Seen: in the CI run of 9cdd12b, bench/cmp.sp missed a decision at four of five corners once C2 was trimmed by 5 fF.
 - Cause: the comparator resolves 1 mV only while the VRI network matches the SNS network, so that the kickback settles alike on both inputs. A 4 % difference in capacitance was enough to leave a differential residue of about 1 mV.
 - Fix: the VRI cmim was reduced by the same 5 fF (9.72 um square). The comparator's dependence on this match stays a risk for layout, where the two networks must be drawn alike.
+
+## Split pre-drivers overlapped the last stage
+- Seen: with the last stage's PMOS gate started by A and its NMOS gate by B, the edges at ss_hot were 257 and 444 ps and the path power at tt 4.8 mW (scratch path deck).
+- Cause: both latch nodes are low during either transition, so a static pre-driver turns the opposite device off only when the slow rising node arrives.
+- Fix: rejected; the driver keeps two inverting stages from B.
+
+## Four-stage driver was slower
+- Seen: 1251 ps rising delay at ss_hot with a taper near 2.3 (scratch path deck).
+- Cause: each hv stage costs more than the taper saves.
+- Fix: rejected; two stages stay.
+
+## Large kick capacitors gave no net gain
+- Seen: 96 fF kick capacitors left the ss_hot delay at 1002 ps (scratch path deck).
+- Cause: each capacitor speeds the falling node but loads the rising one and the D driver.
+- Fix: 24 fF, about a kick ratio of 0.15.
+
+## D fell after DB rose at sf_cold
+- Seen: skew_fall of -34 ps at sf_cold in `signoff sim` of the path bench on the first cut.
+- Cause: DB rose through the transmission gate on the NAND's fast PMOS while D fell on the inverter's slow NMOS.
+- Fix: the D driver grew to 24 um, which gives -6 ps at sf_cold (CI run of ac0c47f). The other skewed corners still miss 5 ps.
