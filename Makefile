@@ -6,6 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/counter.mk
+include mk/layout.mk
 
 .PHONY: all deps sim test unit signoff fo4 crossings clean
 
@@ -28,10 +29,23 @@ test: unit signoff
 unit: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps cosim
+signoff: deps cosim layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
 
 # DESIGN RUNS OUTSIDE CI
+CROSSINGS := ss_cold ff_cold fs_hot_lowvdd sf_hot ss_hot_bcs ff_hot_wcs
+
+crossings: deps
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		for bench in path cmp div; do \
+			$(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log || exit 1; \
+			cat build/crossings/$$bench.$$corner.log; \
+		done; \
+		$(SIGNOFF) sim bench/crossings.toml powerup --corner $$corner --samples 0 --at ramp=1u > build/crossings/powerup.$$corner.log || exit 1; \
+		cat build/crossings/powerup.$$corner.log; \
+	done
+
 fo4: deps
 	for corner in ss_hot sf_cold; do $(SIGNOFF) sim $(CONFIG) fo4 --corner $$corner --samples 0 || exit 1; done
 

@@ -31,4 +31,8 @@ CSEG out 0 150f
 .meas tran vddh_ua param='-i_vddh*1e6'
 .meas tran current_ua param='-(i_vdd+i_vddh)*1e6'
 .meas tran out_v avg v(out) from=1u to=1.5u
+
+* D AND DB STAY COMPLEMENTARY WITH EN LOW
+.meas tran d_v avg v(xdut.d) from=1u to=1.5u
+.meas tran db_v avg v(xdut.db) from=1u to=1.5u
 .end

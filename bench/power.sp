@@ -3,6 +3,9 @@ papshift power: test mode on and 1010 at 1 Gb/s
 .include drivers.inc
 
 .param tclk=2.03125n
+* one K = 64 window of TCLK, which is also 65 whole data periods
+.param tstart='4.5n+4*tclk'
+.param tstop='tstart+64*tclk'
 
 * SUPPLIES
 * the bench drivers have their own supply, so only the IP's current is counted
@@ -28,12 +31,13 @@ XDRT tcks tclk vddb 0 bench_drv
 XDUT din en tclk vref out bit vdd vddh 0 papshift
 CSEG out 0 150f
 
-.tran 2p 30n
+.tran 2p {4.5n+69*tclk}
 
-* AVERAGE OVER EIGHT DATA PERIODS
-.meas tran i_vdd avg i(VDDS) from=12n to=28n
-.meas tran i_vddh avg i(VDDHS) from=12n to=28n
+* AVERAGE OVER ONE WINDOW
+.meas tran i_vdd avg i(VDDS) from={tstart} to={tstop}
+.meas tran i_vddh avg i(VDDHS) from={tstart} to={tstop}
 .meas tran vdd_mw param='-i_vdd*vdd*1e3'
 .meas tran vddh_mw param='-i_vddh*vddh*1e3'
-.meas tran total_mw param='-(i_vdd*vdd+i_vddh*vddh)*1e3'
+.meas tran ip_mw param='-(i_vdd*vdd+i_vddh*vddh)*1e3'
+.meas tran total_mw param='ip_mw'
 .end

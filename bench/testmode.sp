@@ -19,9 +19,12 @@ papshift test mode: K = 64 code against the OUT high time, counter co-simulated
 .meas tran b4 find v(code4) at=148n
 .meas tran b5 find v(code5) at=148n
 .meas tran b6 find v(code6) at=148n
-.meas tran code param='(b0+2*b1+4*b2+8*b3+16*b4+32*b5+64*b6)/vdd'
-.meas tran valid param='valid_v/vdd'
 
-* a code that is not yet valid counts as a gross error
-.meas tran code_error_lsb param='code-(th1+th2+th3)/3/lsb+100*(1-valid)'
+* each bit is a one above 0.9 vdd and a zero below 0.1 vdd, and a level between is a gross error
+.meas tran code param='(b0>0.9*vdd)+2*(b1>0.9*vdd)+4*(b2>0.9*vdd)+8*(b3>0.9*vdd)+16*(b4>0.9*vdd)+32*(b5>0.9*vdd)+64*(b6>0.9*vdd)'
+.meas tran between param='(b0>0.1*vdd && b0<0.9*vdd)+(b1>0.1*vdd && b1<0.9*vdd)+(b2>0.1*vdd && b2<0.9*vdd)+(b3>0.1*vdd && b3<0.9*vdd)+(b4>0.1*vdd && b4<0.9*vdd)+(b5>0.1*vdd && b5<0.9*vdd)+(b6>0.1*vdd && b6<0.9*vdd)'
+.meas tran valid param='valid_v>0.9*vdd'
+
+* a code that is not yet valid, or has a bit between the rails, counts as a gross error
+.meas tran code_error_lsb param='code-(th1+th2+th3)/3/lsb+100*(1-valid)+100*between'
 .end

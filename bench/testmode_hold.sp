@@ -25,9 +25,12 @@ papshift test mode: CODE read at VALID and again three windows later
 .meas tran b5 find v(code5) at=538n
 .meas tran b6 find v(code6) at=538n
 
-.meas tran code_first param='(a0+2*a1+4*a2+8*a3+16*a4+32*a5+64*a6)/vdd'
-.meas tran code_second param='(b0+2*b1+4*b2+8*b3+16*b4+32*b5+64*b6)/vdd'
+* each bit is a one above 0.9 vdd and a zero below 0.1 vdd
+.meas tran code_first param='(a0>0.9*vdd)+2*(a1>0.9*vdd)+4*(a2>0.9*vdd)+8*(a3>0.9*vdd)+16*(a4>0.9*vdd)+32*(a5>0.9*vdd)+64*(a6>0.9*vdd)'
+.meas tran code_second param='(b0>0.9*vdd)+2*(b1>0.9*vdd)+4*(b2>0.9*vdd)+8*(b3>0.9*vdd)+16*(b4>0.9*vdd)+32*(b5>0.9*vdd)+64*(b6>0.9*vdd)'
+.meas tran between param='(a0>0.1*vdd && a0<0.9*vdd)+(a1>0.1*vdd && a1<0.9*vdd)+(a2>0.1*vdd && a2<0.9*vdd)+(a3>0.1*vdd && a3<0.9*vdd)+(a4>0.1*vdd && a4<0.9*vdd)+(a5>0.1*vdd && a5<0.9*vdd)+(a6>0.1*vdd && a6<0.9*vdd)+(b0>0.1*vdd && b0<0.9*vdd)+(b1>0.1*vdd && b1<0.9*vdd)+(b2>0.1*vdd && b2<0.9*vdd)+(b3>0.1*vdd && b3<0.9*vdd)+(b4>0.1*vdd && b4<0.9*vdd)+(b5>0.1*vdd && b5<0.9*vdd)+(b6>0.1*vdd && b6<0.9*vdd)'
+.meas tran valid_both param='(va>0.9*vdd)+(vb>0.9*vdd)'
 
-* a code that moved, or a VALID that is low at either read, counts; rounding keeps a clean run at exactly 0
-.meas tran code_change param='floor(abs(code_second-code_first)+0.5)+floor(abs(2-(va+vb)/vdd)*100+0.5)'
+* a code that moved, a VALID low at either read, or a bit between the rails counts
+.meas tran code_change param='abs(code_second-code_first)+(2-valid_both)+between'
 .end
