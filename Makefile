@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/counter.mk
 include mk/layout.mk
 
-.PHONY: all deps sim test unit signoff fo4 crossings clean
+.PHONY: all deps sim test unit signoff fo4 crossings powerup-mp2 clean
 
 all: test
 
@@ -45,6 +45,10 @@ crossings: deps
 		$(SIGNOFF) sim bench/crossings.toml powerup --corner $$corner --samples 0 --at ramp=1u > build/crossings/powerup.$$corner.log || exit 1; \
 		cat build/crossings/powerup.$$corner.log; \
 	done
+
+# MP2's threshold moved in B's favour; schematic only, because the deck alters a schematic device
+powerup-mp2: deps
+	for corner in sf_cold fs_hot; do $(SIGNOFF) sim bench/crossings.toml powerup_mp2 --corner $$corner --samples 0 --schematic || exit 1; done
 
 fo4: deps
 	for corner in ss_hot sf_cold; do $(SIGNOFF) sim $(CONFIG) fo4 --corner $$corner --samples 0 || exit 1; done

@@ -160,3 +160,142 @@ Case found in a second reading
      - Own row cmp_offset: offset.vos_mv within 6 mV at three sigma of 16
        fixed-seed samples at every corner. It misses at tt and the fast
        corners and is pending; the model input is pending with the model.
+
+Faults found in the first cut
+-----------------------------
+
+The first cut was read again as built and measured. Figures in the failing
+cases are from the CI run of commit 057b71c unless a cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - When D falls, A dips to -0.16 V at ss_hot and -0.28 V at fs_hot
+       before it rises, because MN1's gate-drain capacitance cancels CA's
+       kick. The flip rests on contention and DCD reaches -70.5 ps
+       (fs_hot) and +59.4 ps (sf_cold) at three sigma.
+     - high
+     - Both OUT edges now come from a rising latch node: OUT is set when B
+       rises and reset when A rises, through a hold in pap_drv that keeps
+       OUT while the latch passes between states. The kick capacitors stay
+       (16 fF), and the path bench prints their net step on A and B.
+     - Row dcd at five corners with 16 samples. The net step is negative at
+       every corner (path.kick_a_mv and path.kick_b_mv). Nominal DCD now
+       spans 15 ps over the corners against 88 ps, and four corners hold
+       40 ps with mismatch. ss_hot misses and is pending with three
+       recorded attempts (doc/attempts/dcd_*.md).
+   * - V2
+     - The rising path's parts add up to 839 ps at ss_hot and 447 ps at
+       ff_hot, so 450 ps cannot be met with the specified blocks.
+     - high
+     - None within the four blocks. The delay rows are recorded as out of
+       reach with three attempts (doc/attempts/delay_*.md) and stay
+       printed with their best figure. doc/design_notes.rst gives the
+       floor's parts again, for the second cut and the present one.
+     - Rows delay_rise and delay_fall at every corner; path.part_*_ps.
+   * - V3
+     - A bridge's unknown bit sits at vdd/2 and was summed as an analog
+       weight, so a half-level CODE bit passed 2 LSB.
+     - medium
+     - testmode and testmode_hold decide each bit against 0.1 and 0.9 of
+       vdd and count a level between as a gross error of 100 LSB.
+     - Rows code_error and code_hold.
+   * - V4
+     - A TCLK pause inside a window gives a wrong code with VALID high.
+     - medium
+     - The tester procedure keeps TCLK running from TRST_N rising to VALID.
+     - Covered by the datasheet and the model, which are not built yet
+       (pending model and datasheet).
+   * - V5
+     - The power bench held no counter and averaged 7.88 TCLK periods.
+     - medium
+     - The bench now averages one K = 64 window, 64 TCLK periods and 65
+       whole data periods. The counter joins on transistors with its
+       routed netlist.
+     - Row power; own row power_ip for the IP without the counter. The
+       counter's netlist is pending (counter_netlist).
+   * - V6
+     - At ss_hot the latch nodes do not settle within a bit, so an isolated
+       edge of PRBS7 is slower than the 1010 figure.
+     - low
+     - The datasheet will give the worst PRBS7 edge beside the 1010 figure.
+     - Covered by the datasheet and the model, which are not built yet.
+   * - V7
+     - The pending list left out a corner where skew_fall missed.
+     - low
+     - Every pending line names each corner where its row misses.
+     - signoff/pending, read at each review.
+   * - V8
+     - DB's 20-80 % edge was 175 ps against 67 ps for D at tt, so the two
+       latch halves were driven unequally.
+     - medium-high
+     - D and DB pass paths of equal composition (gate, NAND2, gate,
+       inverter; inverter, NOR2, gate, inverter) with equal final stages.
+     - The path bench prints both edges; own rows buf_edge_rise and
+       buf_edge_fall hold their difference within 10 ps at every corner.
+
+Faults found in the changed plan
+--------------------------------
+
+The plan's pap_buf and pap_drv changed after the first cut, and the change
+was reviewed before the design work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A kick can lift the rising node past the hold's threshold before
+       the other node falls, and a NOR set-reset pair then fires on the
+       wrong event.
+     - high
+     - The hold is a C-element on A and B's complement, which holds in both
+       intermediate states. The kick's net step is negative at every
+       corner, so both nodes high does not occur.
+     - Row dcd at every corner with mismatch; the path bench prints
+       path.overlap_set_ps and path.overlap_reset_ps, the time that A and
+       B spend both above (positive) or both below (negative) vddh/2.
+   * - W2
+     - Two NAND2 paths leave D and DB both low with EN low.
+     - high
+     - DB comes from a NOR2 with EN's complement, so D is low and DB high
+       with EN low.
+     - Row idle_current at ff_hot; the idle bench prints idle.d_v and
+       idle.db_v.
+   * - W3
+     - With VDD absent the hold could settle by mismatch before A charges.
+     - high
+     - X drives its own NMOS on the hold's node, so OUT is low from the
+       start of a VDDH ramp.
+     - Rows powerup_hold and powerup_mismatch; the recorded run
+       ``make powerup-mp2`` (MP2's threshold moved 6.75 mV, 50 mV and
+       150 mV in B's favour at sf_cold and fs_hot) kept OUT at 12.8 mV or
+       less on the schematic, where the second cut reached 0.79 V at
+       150 mV.
+   * - W4
+     - The hold's 0.46 mW took the budget over 3 mW once the counter joins.
+     - medium
+     - The hold, the latch loads and the buffer were sized down, but the IP
+       without the counter takes 2.91 mW at tt on the schematic
+       (``signoff sim`` of bench/power.sp).
+     - Row power (3 mW) and own row power_ip (2.4 mW), which misses and is
+       pending.
+   * - W5
+     - The mismatch budget counted only the pull-downs.
+     - medium
+     - MP1 and MP2 have 4 um2 of gate each (6.5/0.62 um), and each hold
+       input carries 5.2 um2 (A on the hold's 4 um NMOS and 8.5 um PMOS,
+       B on an inverter of the same sizes).
+     - Row dcd with 16 samples at every corner.

@@ -115,3 +115,85 @@ Each failure met while building papshift, with its cause and its fix, and the ru
 - Seen: skew_fall of -34 ps at sf_cold in `signoff sim` of the path bench on the first cut.
 - Cause: DB rose through the transmission gate on the NAND's fast PMOS while D fell on the inverter's slow NMOS.
 - Fix: the D driver grew to 24 um, which gives -6 ps at sf_cold (CI run of ac0c47f). The other skewed corners still miss 5 ps.
+
+## Held driver's first sizing: set path one stage longer
+- Seen: with the hold (a C-element on A and B's complement) between the latch and a mid and last stage, nominal DCD ran from -52 ps (ff_hot) to -143 ps (ss_hot) in scratch runs of a copy of the path bench.
+- Cause: OUT is set through B's inverter, the hold's PMOS stack, the mid stage and the last stage, but reset through the hold's NMOS stack, the mid stage and the last stage. A single-ended output taken from two mirror events always has one stage more on one side.
+- Fix: the reset stack was weakened and the set stack's A-side PMOS widened until the two paths met, then the temperature fault below was mended.
+
+## Transmission gate first in the D path
+- Seen: D rising to DB falling skew ran from +11 ps (ff_hot) to +45 ps (sf_cold) in scratch path runs.
+- Cause: with the gate first, D rising passes a PMOS-type edge through the gate, so its path counted two PMOS edges and one NMOS edge while DB falling counted two NMOS edges and one PMOS edge, and the skewed corners pulled them apart.
+- Fix: the gate moved after the NAND2, and a second always-on gate of the same size went in front of DB's final inverter, so both final inverters see a gate of the same size and each edge passes two NMOS-type and two PMOS-type stages.
+
+## D's rising edge slower than DB's
+- Seen: D's 20-80 % rise was 20 to 50 ps slower than DB's at every corner (scratch path runs), which made the latch's B rising 20 to 70 ps later than A rising.
+- Cause: D's final inverter was driven through the NAND's NMOS stack and the gate, DB's straight from the NOR's single NMOS.
+- Fix: the equal gate in the DB path (above) and a NAND NMOS stack twice the NOR's NMOS. The edges now agree within 2 ps.
+
+## Two-thirds latch lost its swing at ss_hot
+- Seen: with MN at 32 um and MP at W/L 10 (6.3/0.63 um), OUT stopped toggling at ss_hot (scratch path run). A peaked near 1.2 V and B near 1.7 V of 2.25 V within a bit.
+- Cause: the rising latch node charges through MP alone, and at ss_hot the weaker MP could not reach the hold's threshold within 1 ns.
+- Fix: MP keeps W/L 15 (7.75/0.516 um, 4 um2 of gate) and MN 40 um, which still flips at sf_cold.
+
+## Hold's reset slowed when hot at low VDDH
+- Seen: the driver's share of DCD was +1 ps at tt but +41 ps at ss_hot; at 25 C the ss corner gave -9 ps and at ss_hot with 2.75 V +5 ps (scratch path runs at extra diagnostic corners).
+- Cause: the reset pulls the hold's node down through a 2 um NMOS in the stack against a keeper, and that contention weakened most at 85 C and 2.25 V.
+- Fix: a stronger reset stack and a keeper of twice the length, with the set made faster by widening the PMOS stack's A-side device instead of slowing the reset. Nominal DCD then ran from -5 to +10 ps over the five corners.
+
+## Second form of the hold: both latch nodes through inverters
+- Seen: with equal inverters on A and B and a follower re-inverting A's, the reset path was 77 to 132 ps slower than the set and the driver drew 0.35 mW more at tt (scratch path runs).
+- Cause: the follower adds a full stage to the reset path, and the hold's stacks needed the follower sized like themselves.
+- Fix: rejected; the hold takes A directly and B through one inverter.
+
+## Held driver and symmetric buffer over the power limit
+- Seen: 3.14 mW at tt in a scratch run of the power bench (one K = 64 window, test mode on), against the specification's 3 mW.
+- Cause: the hold, the mid stage and the second buffer path, on top of a latch whose loads carry 4 um2 of gate each. Supply-split scratch runs at tt gave 1.05 mW in the latch loads, of which about a third is MP against MN during each flip.
+- Fix: MP at W/L 10.5 (6.5/0.62 um, still 4 um2), MN 40 um, kick capacitors 16 fF, smaller reset devices, hold and buffer final stages. 2.91 mW at tt (`signoff sim` of bench/power.sp, schematic). The own budget row power_ip (2.4 mW) still misses.
+
+## Larger devices widened the DCD spread at ss_hot
+- Seen: 16 samples at ss_hot gave sigma 24.7 ps with MN at 53/0.6 um and 20.8 ps with the hold's threshold NMOS at 6/0.67 um, against 16.2 ps before (scratch path runs, seeds 1 to 16).
+- Cause: the longer devices reduce their own mismatch but slow their stage, and the slower edges turn the rest of the mismatch into more time. The kit's 2 to 3 nm of gate-length mismatch does not shrink with area.
+- Fix: none; the dcd row stays pending at ss_hot with its attempts in doc/attempts.
+
+## Wide lines beside each other escaped the spacing measure
+- Seen: in a scratch KLayout run, two 0.5 um Metal2 lines 0.23 um apart gave no pair in tools/layout_rules.py's first form.
+- Cause: with shielding on, the wide neighbour's own edge shielded the pair.
+- Fix: the spacing check runs with shielding off, and a test holds this case.
+
+## The kit's LU.b passes an area partly beyond 20 um
+- Seen: reading the kit's DRC deck, LU.b flags only N+ areas that no grown tie touches.
+- Cause: the deck checks touching, not every part of the area.
+- Fix: tools/layout_rules.py flags every part beyond 20 um, as the specification words the rule.
+
+## Garbled GDS warnings on standard output
+- Seen: KLayout's reader printed warnings on stdout for a garbled file, where signoff reads figures.
+- Fix: the reader runs with warn_level 0, and the script fails with its own message.
+
+## pap_ls layout: a TopVia1 island shorted CXB
+- Seen: `signoff run --only lvs` found three cap_cmim where the schematic has four, with DRC clean.
+- Cause: a TopVia1 island touching the Metal5 bottom plate merged with it.
+- Fix: a 0.3 um gap.
+
+## pap_ls layout: D and DB trunks short of the gates
+- Seen: LVS reported a missing MN gate on D and on DB after the kick capacitors moved.
+- Cause: the trunks' height followed the capacitor tab and no longer reached the channel tracks.
+- Fix: the trunks reach both.
+
+## pap_ls layout: off-grid vias and labels
+- Seen: M2.b, V1.a, Pin.f and off-grid errors in DRC after a size change.
+- Fix: via and label centres snapped to 5 nm, and one Metal2 spine takes all the X pads.
+
+## pap_ls layout: guard ring over MRP
+- Seen: LVS found VDDH shorted to VSS in a size-change trial.
+- Cause: the ring's width followed the pull-down row alone.
+- Fix: the ring follows the widest row.
+
+## pap_ls layout: n-well too close to its ties
+- Seen: 12 NW.e1 errors in the first DRC run.
+- Cause: the well followed the ntap1 PCell's 0.24 um.
+- Fix: 0.62 um inside ThickGateOx.
+
+## pap_ls layout: CXB's tab near CX
+- Seen: TM1.b and MIM.e errors between CXB's tab and CX.
+- Fix: more space; the capacitors later moved over the devices.
