@@ -108,64 +108,237 @@ devices, the dummy stage or the kick capacitors each gained only 20 to
 driver that switches on whichever latch node falls, which the static
 arrangement here cannot do, or an architecture other than the plan's.
 
-The latch's rise less fall still moves by about 90 ps across the corners
-(nominal DCD from -51 ps at fs_hot to +37 ps at sf_cold, from the
-``signoff sim`` rows of attempt 7). In the scratch deck the
-mismatch sigma of DCD over 16 samples was 5 to 12 ps, so the dcd row misses
-at the skewed corners. It follows the ratio of MP2's current to MN2's, as
-the review of the plan predicted.
+The floor's parts, measured again
+---------------------------------
+
+The path bench prints the four parts of the rising path: DIN to D
+(buffer), D to A falling (pull-down), A falling to B rising (latch) and B
+rising to OUT (driver), each at the half-swing points. On the second cut
+(attempt 7 above), in scratch runs of a copy of bench/path.sp on the
+netlists of commit 057b71c at each corner's models, nominal devices:
+
+========= ========= =========== ========= ========= ==========
+corner    buffer    pull-down   latch     driver    total
+          (ps)      (ps)        (ps)      (ps)      (ps)
+========= ========= =========== ========= ========= ==========
+tt        110.6     80.2        192.5     216.9     600.2
+sf_cold   136.1     149.8       199.5     175.1     660.5
+ss_hot    177.3     155.2       303.8     329.5     965.8
+fs_hot    99.2      56.7        234.5     280.1     670.5
+ff_hot    83.8      58.7        165.0     190.7     498.2
+========= ========= =========== ========= ========= ==========
+
+The driver column is the best driver measured at each corner: the
+second cut's two hv stages from B. The split pre-drivers (delay attempt 2)
+and the four-stage taper (attempt 5 above) were slower at every corner
+where they ran. Even the buffer and the pull-down together, which no
+latch or driver change can shorten, take 190 to 332 ps, and a latch rise
+of 165 to 304 ps comes on top. The records of the three delay attempts
+are doc/attempts/delay_1_first_cut.md, delay_2_split_predrivers.md and
+delay_3_second_cut.md; the limits file marks both delay rows as out of
+reach, and no further attempt was spent on delay.
+
+The present design
+------------------
+
+The second cut's DCD moved by 88 ps across the corners (review finding
+V1): its OUT rose on MP2 charging B and fell on MN2 pulling B down against
+MP2, so the two edges followed different device ratios. In the present
+design both edges of OUT are the same kind of event, a rising latch node,
+so the ratio that moves one moves the other alike.
+
+- pap_buf has two paths of equal composition (V8). D passes a gate, a
+  NAND2 with EN, a gate and an inverter; DB passes an inverter, a NOR2
+  with EN's complement, a gate and an inverter. Each edge crosses two
+  NMOS-type and two PMOS-type stages, and with EN low D is low and DB
+  high (W2).
+- pap_ls keeps the plan's latch, kick capacitors and reset. MN1 and MN2
+  are 40 um, MP1 and MP2 6.5/0.62 um (4 um2 of gate, W/L 10.5, W5), and
+  CA and CB 16 fF.
+- pap_drv sets OUT when B rises and resets it when A rises. The hold is a
+  C-element on A and on B's complement, so it holds while both latch
+  nodes are low and while both are high (W1), and X pulls its node low
+  directly, so OUT is low from the start of a VDDH ramp (W3). A mid stage
+  and the last stage (15 um of NMOS, 34 um of PMOS) follow. B drives an
+  inverter with the same gate area as the hold's A inputs, so A and B
+  carry equal loads.
+
+Each of these choices costs more than 50 ps of delay, for the reasons
+below. The parts of the present design come from the final CI run
+(@@RUN@@), pap_ls and pap_drv extracted, nominal devices:
+
+@@PARTS@@
+
+Against the second cut:
+
+- The driver part grew from 217 ps to @@DRV_TT@@ ps at tt, because the
+  hold and the mid stage put two more hv stages between B and the last
+  stage. They are what makes both edges latch-rise events; without them
+  DCD spread 88 ps over the corners, and the dcd row is the binding one.
+- The latch part grew from 193 ps to @@LATCH_TT@@ ps at tt. MP1 and MP2
+  went from W/L 15 to W/L 10.5 and MN from 48 um to 40 um, and the kick
+  capacitors from 24 fF to 16 fF, because the hold and the mid stage took
+  the power that the 3 mW row leaves, and the longer loads give the
+  4 um2 that mismatch needs (W5). A stronger latch ran about 0.08 mW
+  more at tt (doc/attempts/dcd_3_mismatch_area.md).
+- The buffer part went from 111 ps to @@BUF_TT@@ ps at tt: the D path
+  gained its first gate so that both paths have four stages, which the
+  skew and edge rows need (V8).
+
+DCD with mismatch
+-----------------
+
+The dcd row is judged at mean minus and plus three sigma of 16
+fixed-seed mismatch samples, with pap_ls and pap_drv extracted, in the
+final CI run (@@RUN@@):
+
+@@DCD@@
+
+The nominal spread over the five corners is @@DCD_SPREAD@@, against 88 ps
+on the second cut. ss_hot misses: the whole path takes about 1.6 ns and
+every stage turns slowly, so no group of devices dominates
+(doc/attempts/dcd_2_held_driver.md gives the one-group-at-a-time runs).
+The three attempts are recorded in doc/attempts/dcd_1_second_cut.md,
+dcd_2_held_driver.md and dcd_3_mismatch_area.md, and the row stays
+pending with its best figure.
+
+The kick's net step is the change on B from DIN's rising crossing to D
+at 90 % of VDD, and on A from DIN's falling crossing to DB at 90 %; the
+path bench prints both as path.kick_b_mv and path.kick_a_mv. In the same
+run:
+
+@@KICK@@
+
+The step is negative at every corner: MN's gate-drain capacitance carries
+D's edge onto the node that must fall, as the review found (V1), and the
+16 fF kick capacitors do not outweigh it. The flip still rests on
+contention, and the hold makes DCD insensitive to it, because both edges
+wait for a rising node.
+
+Power
+-----
+
+The power bench averages both supplies over one whole K = 64 window of
+TCLK (65 data periods) with the test mode on and 1010 at 1 Gb/s. In the
+final CI run (@@RUN@@) it gives @@POWER@@ mW at tt, which is the IP
+without the counter, because the counter runs co-simulated and draws no
+current there; the own row power_ip holds this at 2.4 mW and misses
+(W4). A scratch breakdown at tt on the schematic, whose run was lost
+with the machine's restart, gave 0.39 mW for the buffer, 0.99 mW for the
+latch, 0.34 mW for the hold, 0.40 mW for the mid stage and 0.73 mW for
+the last stage. The hold's share exceeds the 0.2 mW of W4; its keeper
+and its two stacks both switch each edge at VDDH.
 
 D and DB alignment
 ------------------
 
-In the CI run of ac0c47f, the transmission gate in the DB path and the
-weak cross-coupled pair hold D against DB to within 8 ps at tt and ff_hot
-on the second cut, but the falling edge reaches 12 to 16 ps at fs_hot and
-ss_hot. D rises on a PMOS
-while DB falls on an NMOS, so the skewed corners move the two edges apart.
-A stronger D driver brought the falling edge at sf_cold from -34 ps
-(``signoff sim`` of the first cut) to -6 ps (the same CI run).
+With paths of equal composition, D and DB agree to within a few ps at
+tt, but inside each path the rising output leads the falling one by a
+margin that follows the process skew, because the final inverter
+dominates each path's delay (doc/attempts/skew_3_equal_paths.md). In the
+final CI run (@@RUN@@), pap_ls and pap_drv extracted:
+
+@@SKEW@@
+
+The 20-80 % edges of D and DB differ by at most @@EDGE_MAX@@ ps (own rows
+buf_edge_rise and buf_edge_fall, 10 ps), where the first cut's DB edge
+took 175 ps against 67 ps for D at tt.
 
 Comparator
 ----------
 
-The first comparator was the single-stack PMOS-input StrongARM of the plan.
-It decided too late and kept a memory of its last decision (doc/failures.md),
-so we replaced it by a double-tail variant of the same family. The PMOS input
-pair (16 um by 0.4 um) resets its drains low while TCLK is low, and its drains
-drive NMOS devices in series with the latch's NMOS pair, so the latch draws
-no current until the first stage has gain. A NAND3 of TCLK and both latch
-outputs switches the input stage's tail off as soon as the latch decides.
-The pair then never reaches full inversion, which keeps its channel charge
-and so the kickback small. The NOR SR latch holds BIT through the reset
-phase as before, and VREF still passes a 6 kOhm rppd onto a cmim of about
-C1 + C2, so both inputs see the same source.
+The first comparator was the single-stack PMOS-input StrongARM of the
+plan. It decided too late and kept a memory of its last decision
+(doc/failures.md), so it became a double-tail variant of the same
+family. The PMOS input pair (16 um by 0.4 um) resets its drains low while
+TCLK is low, and its drains drive NMOS devices in series with the
+latch's NMOS pair, so the latch draws no current until the first stage
+has gain. A NAND3 of TCLK and both latch outputs switches the input
+stage's tail off as soon as the latch decides. The pair then never
+reaches full inversion, which keeps its channel charge and so the
+kickback small. The NOR SR latch holds BIT through the reset phase, and
+VREF passes a 6 kOhm rppd onto a cmim of about C1 + C2, so both inputs
+see the same source. In the final CI run (@@RUN@@):
 
-======== ======== ===========
-corner   errors   decide (ps)
-======== ======== ===========
-tt       0        551
-sf_cold  0        705
-ss_hot   0        864
-fs_hot   0        463
-ff_hot   0        391
-======== ======== ===========
+@@CMP@@
 
-These figures are from the CI run of commit ac0c47f (bench/cmp.sp at each
-corner). The offset over 16 fixed-seed samples, as mean plus three sigma,
-is 6.0 mV at tt, 5.4 mV at sf_cold, 5.8 mV at ss_hot, 8.3 mV at fs_hot and
-9.0 mV at ff_hot in the same run, against the 6 mV that the test-mode
-budget allows. The next step is a
-longer NMOS under the latch and a wider pair, checked again for decision
-time at ss_hot, where 865 ps leaves 150 ps before TCLK falls.
+The offset misses 6 mV at three sigma at @@CMP_MISS@@. A wider pair with
+longer feed devices (doc/attempts/cmp_offset_3_wider_pair.md) pushed the
+ss_hot decision past half a TCLK period, which breaks the test mode, so
+the present design stays, and the row keeps its three records and its
+best figure.
+
+Crossings
+---------
+
+``make crossings`` runs the path bench (pap_ls and pap_drv extracted)
+and each block's shortest bench (pap_buf, pap_div and pap_cmp on the
+schematic) once at six crossings outside CI. The figures below are from
+that sweep on commit 27f5860, run one corner and bench a job, six at a
+time, with the same ``signoff sim bench/crossings.toml BENCH --corner C
+--samples 0`` commands that the make target runs.
+
+============== ======= ======= ===== ===== ====== ====== ====== =========== ===============
+crossing       tpd     tpd     rise  fall  DCD    skew   skew   edge diff   kick B / A
+               rise    fall                       rise   fall   rise / fall
+               (ps)    (ps)    (ps)  (ps)  (ps)   (ps)   (ps)   (ps)        (mV)
+============== ======= ======= ===== ===== ====== ====== ====== =========== ===============
+ss_cold        1262.4  1241.6  88.6  83.3  -20.8  3.0    2.1    2.80/-0.70  -50.8/-33.2
+ff_cold        699.8   696.4   62.2  63.9  -3.5   -3.3   4.0    0.92/0.32   -181.3/-174.7
+fs_hot_lowvdd  1181.9  1178.5  96.1  90.4  -3.4   -7.3   8.9    2.13/-0.13  -109.2/-103.0
+sf_hot         1140.4  1163.0  104.0 110.1 22.5   0.9    6.5    3.69/2.23   -147.3/-115.3
+ss_hot_bcs     1563.2  1570.9  128.8 122.3 7.7    0.04   6.0    3.85/0.06   -75.7/-46.3
+ff_hot_wcs     861.5   869.6   79.0  82.5  8.0    -5.4   7.4    1.69/1.17   -145.1/-131.2
+============== ======= ======= ===== ===== ====== ====== ====== =========== ===============
+
+Nominal DCD holds 40 ps at every crossing; its widest figures, -20.8 ps
+at ss_cold and +22.5 ps at sf_hot, lie outside the 20 ps of the stretch
+row dcd_tt_20, which is judged at tt only. Edges stay below 150 ps. The
+skew rows miss at the crossings as they do at the corners: skew_rise at
+fs_hot_lowvdd and ff_hot_wcs, skew_fall at fs_hot_lowvdd, sf_hot,
+ss_hot_bcs and ff_hot_wcs.
+
+The comparator (bench/cmp.sp) made no wrong decision at any crossing.
+Its rising decisions came 318 ps (ff_cold), 340 ps (ff_hot_wcs), 643 ps
+(fs_hot_lowvdd), 407 ps (sf_hot) and 777 ps (ss_hot_bcs) after TCLK
+rose. At ss_cold the run failed: the rising decision came 874 ps after
+TCLK rose, and the falling decisions were not found within half a
+period, that is more than 1016 ps after TCLK rose. The counter takes BIT
+when TCLK falls, so at ss, -20 C, VDD 1.08 V the test mode would read
+late decisions; the bits were right when taken at three quarters of the
+period. The case is listed in signoff/pending under the key crossings.
+
+The divider (bench/div.sp) gave a ratio of 0.12499 to 0.12508 and a
+deviation after OUT's edges of 1.39 to 1.77 % (3 % row); its SNS rise
+took 82.5 ps (ff_cold), 103.0 ps (ff_hot_wcs), 120.7 ps (fs_hot_lowvdd),
+134.5 ps (sf_hot), 110.9 ps (ss_cold) and 160.2 ps (ss_hot_bcs). On the
+1 us power-up ramp, OUT rose no higher than 9.9 to 16.6 mV and B no
+higher than 0.13 to 0.24 V at every crossing, with no false flip.
+
+Power-up with MP2 favoured
+--------------------------
+
+``make powerup-mp2`` runs the 1 us power-up ramp at sf_cold and fs_hot
+with MP2's threshold moved in B's favour by 6.75 mV (three sigma of the
+kit's threshold mismatch for its 4 um2), 50 mV and 150 mV, on the
+schematic, because the deck alters a schematic device. OUT stayed at
+12.8 mV or less in every case (doc/design_review.rst, W3), where the
+second cut reached 0.79 V at 150 mV.
 
 Open risks
 ----------
 
-- The NOR SR latch of pap_cmp has no defined power-up state. It settled in
-  every transient run so far, but nothing sets its direction.
+- At ss, -20 C and VDD 1.08 V the comparator's falling decisions come
+  later than half a TCLK period (Crossings above).
+- DCD at ss_hot with mismatch misses 40 ps (DCD with mismatch above).
+- The NOR SR latch of pap_cmp has no defined power-up state. It settled
+  in every transient run so far, but nothing sets its direction.
 - X takes 3.4 ns to fall and XB 5.2 ns to rise after EN rises at ss_hot
-  (a scratch rerun of the CI path deck of ac0c47f with two more measures),
-  so data is valid about 6 ns after EN. The datasheet will give this time.
-- The power row averages 16 ns (eight data periods) and not a whole
-  K-sample window, and the counter draws no current in it.
+  (a scratch rerun of the CI path deck of ac0c47f with two more
+  measures), so data is valid about 6 ns after EN. The datasheet will
+  give this time.
+- The comparator resolves 1 mV only while the VRI network matches the
+  SNS network; pap_cmp and pap_div are not drawn yet, and their layout
+  must draw the two networks alike.
+- The counter draws no current in the power and idle benches until its
+  routed netlist exists, so the power row does not yet count it.

@@ -45,14 +45,16 @@ Faults found in the plan
        run of f0390b2, doc/failures.md).
      - Row powerup_hold at every corner and ramp; own row powerup_mismatch
        with 8 samples at sf_cold and fs_hot on the 1 us ramp. The case with
-       MP2's threshold moved 3 sigma is not built yet (pending).
+       MP2's threshold moved 3 sigma (6.75 mV), 50 mV and 150 mV in B's
+       favour is the recorded run ``make powerup-mp2`` (W3 below).
    * - R3
      - VDD 1.08 V with VDDH 2.75 V at -20 C leaves MN 0.26 V of overdrive
        against the strongest MP, so a 2:1 margin falls to 1:1.
      - high
-     - Corner sf_cold is in CI; the latch ratio was sized there (MN 48 um
-       against MP 6 um, 1.5 times at mid-rail in a scratch operating-point
-       run).
+     - Corner sf_cold is in CI; the latch ratio was sized there (on the
+       second cut MN 48 um against MP 6 um gave 1.5 times at mid-rail in a
+       scratch operating-point run; the present MN 40 um against MP
+       9.3/0.62 um keeps the flip at sf_cold in every row).
      - Every row runs at sf_cold.
    * - R4
      - The latch's rise less fall follows MP2 against MN2 less MP2 and moves
@@ -87,10 +89,12 @@ Faults found in the plan
      - D needs one inversion more than DB, and one lv stage of skew gives
        about -50 ps of DCD.
      - medium
-     - Always-on transmission gate in the DB path and a weak cross-coupled
-       pair between D and DB.
-     - Own rows skew_rise and skew_fall at every corner (5 ps). The skewed
-       corners miss and both are pending.
+     - First an always-on transmission gate in the DB path; now paths of
+       equal composition (V8), with a weak cross-coupled pair between D
+       and DB.
+     - Own rows skew_rise and skew_fall at every corner (5 ps). The hot
+       corners miss, and both are pending with three records
+       (doc/attempts/skew_*.md).
    * - R8
      - A late decision and a clock-tree delay let the counter take the old
        bit on one sample and the new one on the next.
@@ -288,14 +292,16 @@ was reviewed before the design work.
      - The hold's 0.46 mW took the budget over 3 mW once the counter joins.
      - medium
      - The hold, the latch loads and the buffer were sized down, but the IP
-       without the counter takes 2.91 mW at tt on the schematic
-       (``signoff sim`` of bench/power.sp).
+       without the counter takes @@POWER@@ mW at tt (@@RUN@@). A scratch
+       breakdown at tt, whose run was lost with a machine restart, gave
+       the hold 0.34 mW, over its 0.2 mW: its two stacks and keeper switch
+       at VDDH on every edge.
      - Row power (3 mW) and own row power_ip (2.4 mW), which misses and is
        pending.
    * - W5
      - The mismatch budget counted only the pull-downs.
      - medium
-     - MP1 and MP2 have 4 um2 of gate each (6.5/0.62 um), and each hold
+     - MP1 and MP2 have 5.8 um2 of gate each (9.3/0.62 um), and each hold
        input carries 5.2 um2 (A on the hold's 4 um NMOS and 8.5 um PMOS,
        B on an inverter of the same sizes).
      - Row dcd with 16 samples at every corner.

@@ -2,16 +2,16 @@
 
 papshift is a level-shifting segment driver for an optical transmitter in IHP SG13G2. It takes 1 Gb/s NRZ data from sg13_lv core logic at VDD (1.2 V) and drives one 150 fF modulator segment with a full VDDH (2.5 V) swing through sg13_hv devices. A duty-cycle test mode slices OUT with a clocked comparator and sums the decisions in a counter, so a slow production tester reads OUT's high time as a static code.
 
-This is a first cut on the schematic. It does its job at every corner (no bit errors on PRBS7 at 1 Gb/s), but it is slower than the specification's 450 ps and its DCD moves too far across the corners. Nothing here is signed off: only a `signoff` verdict of SIGNOFF PASS is, and the open items are in signoff/pending.
+The path does its job at every corner (no bit errors on PRBS7 at 1 Gb/s), with the latch pap_ls and the driver pap_drv drawn in KLayout and extracted, so that every row of the path runs on their extracted netlists. It is slower than the specification's 450 ps, which the limits file records as out of reach, and a few rows still miss; signoff/pending lists each with its figures. Nothing here is signed off: only a `signoff` verdict of SIGNOFF PASS is.
 
 ## Block diagram
 
 ```
           VDD                            VDDH
 DIN ---> pap_buf --D/DB--> pap_ls --A/B--> pap_drv ---+---> OUT (150 fF segment)
-EN  ---> (lv NAND,          (hv latch,       (two hv   |
-          inverter,          cmim kick,       stages,  |
-          gate)              reset)           dummy)   |
+EN  ---> (two matched      (hv latch,       (hold set  |
+          lv paths)         cmim kick,       by B, reset
+                            reset)           by A, two hv stages)
                                                        v
                           VREF ---> pap_cmp <--SNS-- pap_div
                           TCLK ---> (double tail,    (rppd, cmim, OUT/8)
@@ -22,9 +22,9 @@ EN  ---> (lv NAND,          (hv latch,       (two hv   |
 
 | block | file | devices | function |
 |---|---|---|---|
-| pap_buf | ip/pap_buf.sp | sg13_lv | NAND2 of DIN and EN, D through an inverter and DB through an always-on transmission gate, weak cross-coupled pair between D and DB |
-| pap_ls | ip/pap_ls.sp | sg13_hv, cap_cmim | cross-coupled latch with core-driven pull-downs, kick capacitors CA (DB to A) and CB (D to B), reset detector that forces B low and A high when EN is low or VDD is absent |
-| pap_drv | ip/pap_drv.sp | sg13_hv | two inverting stages from B to OUT, equal dummy first stage on A |
+| pap_buf | ip/pap_buf.sp | sg13_lv | two paths of equal composition: D through a gate, a NAND2 with EN, a gate and an inverter; DB through an inverter, a NOR2 with EN's complement, a gate and an inverter; a weak cross-coupled pair between D and DB. With EN low, D is low and DB high |
+| pap_ls | ip/pap_ls.sp, layout/pap_ls.py | sg13_hv, cap_cmim | cross-coupled latch with core-driven pull-downs, kick capacitors CA (DB to A) and CB (D to B), reset detector that forces B low and A high when EN is low or VDD is absent |
+| pap_drv | ip/pap_drv.sp, layout/pap_drv.py | sg13_hv | a hold (C-element on A and B's complement) that sets OUT when B rises, resets it when A rises and keeps it in between, reset by X; a mid stage and the last stage |
 | pap_div | ip/pap_div.sp | rppd, cap_cmim | compensated divider, SNS = OUT/8 |
 | pap_cmp | ip/pap_cmp.sp | sg13_lv, rppd, cap_cmim | PMOS-input double-tail comparator of the StrongARM family with a NOR SR latch, VREF network matched to SNS |
 | pap_counter | rtl/pap_counter.sv | SystemVerilog | accumulate-and-dump counter, BIT taken on TCLK's falling edge, CODE and VALID held until TRST_N falls |
@@ -92,24 +92,33 @@ What this says about the first cut:
 
 ## Tools
 
-The project needs these tools on PATH: `signoff` (the sign-off command, which runs the benches at every corner and judges each figure), ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (ngspice's d_cosim loads its runtime, which refuses images of another release), Python 3 with NumPy and pytest, and GNU make. Only a `signoff` verdict of SIGNOFF PASS is signed off.
+The project needs these tools on PATH: `signoff` (the sign-off command, which runs the benches at every corner, extracts and checks the drawn blocks, and judges each figure), ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog 13 (ngspice's d_cosim loads its runtime, which refuses images of another release), a Python with the klayout module for the layout scripts (PYTHON_EXE, /opt/eda/bin/python3 by default), Python 3 with NumPy and pytest, and GNU make. Only a `signoff` verdict of SIGNOFF PASS is signed off.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine.
 
 - `make sim` builds the counter's co-simulation image and runs the whole circuit at typical (`whole` bench), printing its figures.
-- `make test` runs the unit tests of the project's own measurements, then `signoff run` on each configuration in signoff/.
+- `make test` runs the unit tests of the project's own measurements, builds the layouts, then runs `signoff run` on each configuration in signoff/ (pap_drv and pap_ls alone, then the whole of papshift with both extracted).
 
-`make fo4` repeats the FO4 measurement at ss_hot and sf_cold. `make counter` runs the counter's Icarus bench alone. `bash .ci/run` is what CI runs.
+Design runs outside CI:
+
+- `make layout` builds build/layout/pap_ls.gds and pap_drv.gds from their scripts; `make layout-pictures` remakes doc/pap_ls.png and doc/pap_drv.png.
+- `make crossings` runs the path bench and the shortest bench of the reset, the comparator and the divider at six crossings of process, supplies, temperature and passives (bench/crossings.toml), and lists any run that failed.
+- `make powerup-mp2` runs the 1 us power-up ramp with MP2's threshold moved in B's favour at sf_cold and fs_hot.
+- `make fo4` repeats the FO4 measurement at ss_hot and sf_cold; `make counter` runs the counter's Icarus bench alone.
+
+`bash .ci/run` is what CI runs.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | ip/ | the analog blocks, one subcircuit a file |
+| layout/ | one KLayout script a drawn block, the kit's PCell helpers and the picture script |
 | rtl/, tb/ | the counter and its self-checking bench |
-| bench/ | ngspice decks, the co-simulation wrapper, the PRBS stimulus (generated by tools/prbs.py) and the Python post-processing |
-| signoff/ | the configuration, the locked limits it includes, and the pending list |
-| doc/ | design notes, the design review table and the failures met |
-| tests/ | unit tests of the measurements, with their cases |
+| bench/ | ngspice decks, the co-simulation wrapper, the PRBS stimulus (generated by tools/prbs.py), the crossings configuration and the Python post-processing |
+| signoff/ | the configurations, the locked limits they include, and the pending list |
+| tools/ | the PRBS generator, the own layout rules script (LU.b and wide-metal spacing) and the results table generator |
+| doc/ | design notes, the design review table, the failures met, the records of attempts on unmet rows (doc/attempts/) and the layout pictures |
+| tests/ | unit tests of the measurements and the rules script, with their cases, and the planted faults |

@@ -202,3 +202,8 @@ Each failure met while building papshift, with its cause and its fix, and the ru
 - Seen: in the crossing sweep on commit 27f5860 (`signoff sim bench/crossings.toml cmp --corner ss_cold --samples 0`), the falling decisions were not found within half a TCLK period, and the rising decision came 874 ps after TCLK rose. The bits were right when taken at three quarters of the period.
 - Cause: at VDD 1.08 V and -20 C the PMOS input stage and the latch's series NMOS devices both lose current, and the decision moves past the falling TCLK edge at which the counter takes BIT.
 - Fix: none yet. A wider pair with longer feed devices was slower still at ss_hot (doc/attempts/cmp_offset_3_wider_pair.md); the case is listed in signoff/pending under crossings.
+
+## Test mode lost OUT at 40 % duty at ss_hot
+- Seen: in the CI run of 3eb6c89, the testmode bench at ss_hot with duty 0.4 found no OUT edge, so code_error gave no value; every other corner and duty passed. A scratch rerun of that run's deck with probes showed B above vddh/2 for only about 300 ps of each 800 ps input pulse, and the hold's node Y reaching 1.33 V before A rose and reset it. Duty 0.42 passed and 0.40 failed in the same deck.
+- Cause: with MP1 and MP2 at W/L 10.5 the latch's rise took 471 ps at ss_hot (path.part_latch_ps, same run), so the pulse on B was too short for the hold's set stack to pass the mid stage's threshold.
+- Fix: MP1 and MP2 at 9.3/0.62 um (W/L 15). In scratch reruns of the same decks the threshold moved to about 0.375 duty (750 ps), nominal DCD moved by no more than 7 ps at any corner, and `signoff sim signoff/papshift.toml testmode --corner ss_hot --samples 0 --at duty=0.4` with the redrawn pap_ls gave code_error -0.49 LSB and an OUT high time of 640 ps. The delay at sf_cold grew by about 50 ps, because the stronger loads slow the pull-down there.
