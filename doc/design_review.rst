@@ -54,7 +54,7 @@ Faults found in the plan
      - Corner sf_cold is in CI; the latch ratio was sized there (on the
        second cut MN 48 um against MP 6 um gave 1.5 times at mid-rail in a
        scratch operating-point run; the present MN 40 um against MP
-       9.3/0.62 um keeps the flip at sf_cold in every row).
+       8.1/0.62 um keeps the flip at sf_cold in every row).
      - Every row runs at sf_cold.
    * - R4
      - The latch's rise less fall follows MP2 against MN2 less MP2 and moves
@@ -301,7 +301,7 @@ was reviewed before the design work.
    * - W5
      - The mismatch budget counted only the pull-downs.
      - medium
-     - MP1 and MP2 have 5.8 um2 of gate each (9.3/0.62 um), and each hold
+     - MP1 and MP2 have 5.0 um2 of gate each (8.1/0.62 um), and each hold
        input carries 5.2 um2 (A on the hold's 4 um NMOS and 8.5 um PMOS,
        B on an inverter of the same sizes).
      - Row dcd with 16 samples at every corner.

@@ -17,8 +17,8 @@ XKN Y M VSS VSS sg13_hv_nmos w=0.3u l=4u
 XRY Y X VSS VSS sg13_hv_nmos w=1u l=0.45u            ; reset holds OUT low from the start of a VDDH ramp
 
 * MID STAGE
-XNM M Y VSS VSS sg13_hv_nmos w=7u l=0.45u            ; taper of about 3 to the last stage
-XPM M Y VDDH VDDH sg13_hv_pmos w=12u l=0.4u
+XNM M Y VSS VSS sg13_hv_nmos w=5.6u l=0.45u          ; taper of about 3.5 to the last stage; a lighter Y lets the hold take a 800 ps pulse at ss_hot
+XPM M Y VDDH VDDH sg13_hv_pmos w=9.6u l=0.4u
 
 * LAST STAGE
 * sized at ss_hot for 20-80 % edges below 150 ps into 150 fF plus the sampler
