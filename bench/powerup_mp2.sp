@@ -22,8 +22,8 @@ XDUT din en tclk vref out bit vdd vddh 0 papshift
 CSEG out 0 150f
 
 * MP2 THRESHOLD SHIFTS
-* 6.75 mV is three sigma of MP2 alone by the kit's mismatch model (4.5 mV um over 4.0 um2), and the
-* wider shifts show the margin. A negative delvto strengthens the hv PMOS. Schematic only, because
+* 6.75 mV is three sigma of an MP2 of 4.0 um2 by the kit's mismatch model (4.5 mV um); the present
+* 5.0 um2 gives 6.04 mV, so the step stays above three sigma. The wider shifts show the margin. A negative delvto strengthens the hv PMOS. Schematic only, because
 * alter names the schematic's device.
 .control
 alter @n.xdut.xls.xmp2.nsg13_hv_pmos[delvto] = -6.75m

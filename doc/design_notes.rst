@@ -62,7 +62,7 @@ attempt                          corner    rise    fall    DCD     edges
 ================================ ========= ======= ======= ======= ==========
 1. plan sizes, 4-stage buffer,   tt        1019    644     -375    104 / 89
    MN 16 um, MP 2 um, CA 30 fF   sf_cold   1151    917     -234    83 / 83
-                                 ss_hot    OUT did not toggle
+                                 ss_hot    --      --
 2. first cut: 2-stage buffer,    tt        685     681     -4      87 / 98
    MN 32 um, MP 4 um, CA 24 fF,  sf_cold   801     871     +70     68 / 81
    low-threshold first stage     ss_hot    1011    1141    +130    127 / 139
@@ -70,7 +70,7 @@ attempt                          corner    rise    fall    DCD     edges
                                  ff_hot    570     527     -43     79 / 92
 3. split pre-drivers from B,     tt        658     758     +100    95 / 183
    each skewed for fast turn-off ss_hot    923     1284    +361    160 / 248
-4. split pre-drivers, one        tt        583     598             
+4. split pre-drivers, one        tt        583     598
    started by A and one by B     ss_hot    889     999             257 / 444
 5. four-stage driver, taper 2.3  ss_hot    1251    1088            116 / 97
 6. kick capacitors of 96 fF      ss_hot    1002    993             135 / 137
@@ -81,7 +81,7 @@ attempt                          corner    rise    fall    DCD     edges
                                  ff_hot    498     469     -29     79 / 96
 ================================ ========= ======= ======= ======= ==========
 
-Attempt 4 overlaps the last stage's devices. Both latch nodes are low during
+At ss_hot, OUT of attempt 1 did not toggle. Attempt 4 overlaps the last stage's devices. Both latch nodes are low during
 either transition, so a static pre-driver turns the opposite device off only
 when the slow rising node arrives, and the crowbar took the power at tt to
 4.7 mW. Attempt 3 removed the crowbar but gave each last-stage gate a weaker
@@ -153,35 +153,46 @@ so the ratio that moves one moves the other alike.
   NMOS-type and two PMOS-type stages, and with EN low D is low and DB
   high (W2).
 - pap_ls keeps the plan's latch, kick capacitors and reset. MN1 and MN2
-  are 40 um, MP1 and MP2 6.5/0.62 um (4 um2 of gate, W/L 10.5, W5), and
+  are 40 um, MP1 and MP2 8.1/0.62 um (5 um2 of gate, W/L 13, W5), and
   CA and CB 16 fF.
 - pap_drv sets OUT when B rises and resets it when A rises. The hold is a
   C-element on A and on B's complement, so it holds while both latch
   nodes are low and while both are high (W1), and X pulls its node low
   directly, so OUT is low from the start of a VDDH ramp (W3). A mid stage
-  and the last stage (15 um of NMOS, 34 um of PMOS) follow. B drives an
+  (5.6 um of NMOS, 9.6 um of PMOS) and the last stage (15 um of NMOS,
+  34 um of PMOS) follow. B drives an
   inverter with the same gate area as the hold's A inputs, so A and B
   carry equal loads.
 
 Each of these choices costs more than 50 ps of delay, for the reasons
 below. The parts of the present design come from the final CI run
-(@@RUN@@), pap_ls and pap_drv extracted, nominal devices:
+(``bash .ci/run`` on a clean clone of commit a72b0c7), pap_ls and pap_drv extracted, nominal devices:
 
-@@PARTS@@
+======= =========== ============== ========== =========== =============== ===============
+corner  buffer (ps) pull-down (ps) latch (ps) driver (ps) rise delay (ps) fall delay (ps)
+======= =========== ============== ========== =========== =============== ===============
+tt      199.7       99.7           276.6      420.1       996.0           993.6
+sf_cold 244.6       197.3          284.0      338.9       1064.8          1061.0
+ss_hot  317.5       195.4          438.6      614.5       1566.0          1573.8
+fs_hot  174.6       69.3           345.9      544.6       1134.4          1138.0
+ff_hot  141.5       71.0           242.8      376.7       832.0           838.0
+======= =========== ============== ========== =========== =============== ===============
 
 Against the second cut:
 
-- The driver part grew from 217 ps to @@DRV_TT@@ ps at tt, because the
+- The driver part grew from 217 ps to 420 ps at tt, because the
   hold and the mid stage put two more hv stages between B and the last
   stage. They are what makes both edges latch-rise events; without them
   DCD spread 88 ps over the corners, and the dcd row is the binding one.
-- The latch part grew from 193 ps to @@LATCH_TT@@ ps at tt. MP1 and MP2
-  went from W/L 15 to W/L 10.5 and MN from 48 um to 40 um, and the kick
+- The latch part grew from 193 ps to 277 ps at tt. MP1 and MP2
+  went from W/L 15 to W/L 13 and MN from 48 um to 40 um, and the kick
   capacitors from 24 fF to 16 fF, because the hold and the mid stage took
   the power that the 3 mW row leaves, and the longer loads give the
-  4 um2 that mismatch needs (W5). A stronger latch ran about 0.08 mW
-  more at tt (doc/attempts/dcd_3_mismatch_area.md).
-- The buffer part went from 111 ps to @@BUF_TT@@ ps at tt: the D path
+  area that mismatch needs (W5). The latch's contention current follows
+  MP's W/L: at W/L 15 the power row read 3.047 mW (CI run of 9bcb0b2), at
+  W/L 10.5 a 40 % duty input no longer reached OUT at ss_hot (CI run of
+  3eb6c89; doc/failures.md). W/L 13 with a lighter mid stage meets both.
+- The buffer part went from 111 ps to 200 ps at tt: the D path
   gained its first gate so that both paths have four stages, which the
   skew and edge rows need (V8).
 
@@ -190,24 +201,44 @@ DCD with mismatch
 
 The dcd row is judged at mean minus and plus three sigma of 16
 fixed-seed mismatch samples, with pap_ls and pap_drv extracted, in the
-final CI run (@@RUN@@):
+final CI run (``bash .ci/run`` on a clean clone of commit a72b0c7):
 
-@@DCD@@
+======= ============ ======= ========= ========== =====================
+corner  nominal (ps) samples mean (ps) sigma (ps) mean -/+ 3 sigma (ps)
+======= ============ ======= ========= ========== =====================
+tt      -2.4         16      -1.2      3.3        -11.0 to 8.7
+sf_cold -3.8         16      -2.7      5.9        -20.5 to 15.1
+ss_hot  7.8          16      10.5      9.7        -18.6 to 39.7
+fs_hot  3.6          16      4.9       3.8        -6.6 to 16.4
+ff_hot  6.1          16      7.1       2.7        -1.1 to 15.2
+======= ============ ======= ========= ========== =====================
 
-The nominal spread over the five corners is @@DCD_SPREAD@@, against 88 ps
-on the second cut. ss_hot misses: the whole path takes about 1.6 ns and
-every stage turns slowly, so no group of devices dominates
-(doc/attempts/dcd_2_held_driver.md gives the one-group-at-a-time runs).
-The three attempts are recorded in doc/attempts/dcd_1_second_cut.md,
-dcd_2_held_driver.md and dcd_3_mismatch_area.md, and the row stays
-pending with its best figure.
+The row holds at every corner. The nominal spread over the five corners
+is 11.6 ps (-3.8 ps at sf_cold to +7.8 ps at ss_hot), against 88 ps on
+the second cut. ss_hot has the least margin, +39.7 ps against 40 ps: the
+whole path takes about 1.6 ns there and every stage turns slowly, so no
+group of devices dominates (doc/attempts/dcd_2_held_driver.md gives the
+one-group-at-a-time runs). The earlier attempts are recorded in
+doc/attempts/dcd_1_second_cut.md, dcd_2_held_driver.md and
+dcd_3_mismatch_area.md. Attempt 2's scratch runs on the schematic gave
+a sigma of 16.2 ps at ss_hot with loads at W/L 10.5; this run, with the
+loads at W/L 13 and pap_ls and pap_drv extracted, gives 9.7 ps.
 
 The kick's net step is the change on B from DIN's rising crossing to D
 at 90 % of VDD, and on A from DIN's falling crossing to DB at 90 %; the
 path bench prints both as path.kick_b_mv and path.kick_a_mv. In the same
-run:
+run (a negative overlap is the time that A and B spend both below
+vddh/2 during a set and a reset):
 
-@@KICK@@
+======= ============== ============== ================ ==================
+corner  kick on B (mV) kick on A (mV) overlap set (ps) overlap reset (ps)
+======= ============== ============== ================ ==================
+tt      -111.0         -99.5          -276.6           -270.8
+sf_cold -85.3          -76.4          -284.0           -282.0
+ss_hot  -49.0          -21.1          -438.6           -423.2
+fs_hot  -167.9         -149.7         -345.9           -336.2
+ff_hot  -180.5         -167.9         -242.8           -237.3
+======= ============== ============== ================ ==================
 
 The step is negative at every corner: MN's gate-drain capacitance carries
 D's edge onto the node that must fall, as the review found (V1), and the
@@ -220,14 +251,16 @@ Power
 
 The power bench averages both supplies over one whole K = 64 window of
 TCLK (65 data periods) with the test mode on and 1010 at 1 Gb/s. In the
-final CI run (@@RUN@@) it gives @@POWER@@ mW at tt, which is the IP
+final CI run (``bash .ci/run`` on a clean clone of commit a72b0c7) it gives 2.941 mW at tt, which is the IP
 without the counter, because the counter runs co-simulated and draws no
 current there; the own row power_ip holds this at 2.4 mW and misses
-(W4). A scratch breakdown at tt on the schematic, whose run was lost
-with the machine's restart, gave 0.39 mW for the buffer, 0.99 mW for the
-latch, 0.34 mW for the hold, 0.40 mW for the mid stage and 0.73 mW for
-the last stage. The hold's share exceeds the 0.2 mW of W4; its keeper
-and its two stacks both switch each edge at VDDH.
+(W4). A scratch rerun of the CI power deck of 9bcb0b2 (loads at W/L 15,
+3.047 mW) with a zero-volt source in each block's VDDH gave 1.11 mW for
+pap_ls and 1.38 mW for pap_drv, of which about 0.52 mW charges the
+segment and the sampler, and 0.56 mW from VDD. An earlier scratch
+breakdown at tt on the schematic, whose run was lost with a machine
+restart, gave 0.34 mW for the hold, which exceeds the 0.2 mW of W4; its
+two stacks switch at VDDH on every edge.
 
 D and DB alignment
 ------------------
@@ -236,11 +269,19 @@ With paths of equal composition, D and DB agree to within a few ps at
 tt, but inside each path the rising output leads the falling one by a
 margin that follows the process skew, because the final inverter
 dominates each path's delay (doc/attempts/skew_3_equal_paths.md). In the
-final CI run (@@RUN@@), pap_ls and pap_drv extracted:
+final CI run (``bash .ci/run`` on a clean clone of commit a72b0c7), pap_ls and pap_drv extracted:
 
-@@SKEW@@
+======= ============== ============== =========== ============ =========== ============ ========================
+corner  skew rise (ps) skew fall (ps) D rise (ps) DB rise (ps) D fall (ps) DB fall (ps) edge diff rise/fall (ps)
+======= ============== ============== =========== ============ =========== ============ ========================
+tt      -1.5           4.8            54.0        51.7         37.6        37.3         2.32/0.34
+sf_cold 3.4            0.8            56.3        54.6         40.9        40.9         1.64/0.06
+ss_hot  -0.5           6.6            80.0        76.2         54.6        54.7         3.80/-0.08
+fs_hot  -6.7           10.2           54.0        51.0         38.7        37.5         3.04/1.12
+ff_hot  -5.1           7.0            42.6        40.9         33.6        32.4         1.66/1.18
+======= ============== ============== =========== ============ =========== ============ ========================
 
-The 20-80 % edges of D and DB differ by at most @@EDGE_MAX@@ ps (own rows
+The 20-80 % edges of D and DB differ by at most 3.8 ps (own rows
 buf_edge_rise and buf_edge_fall, 10 ps), where the first cut's DB edge
 took 175 ps against 67 ps for D at tt.
 
@@ -258,11 +299,20 @@ stage's tail off as soon as the latch decides. The pair then never
 reaches full inversion, which keeps its channel charge and so the
 kickback small. The NOR SR latch holds BIT through the reset phase, and
 VREF passes a 6 kOhm rppd onto a cmim of about C1 + C2, so both inputs
-see the same source. In the final CI run (@@RUN@@):
+see the same source. In the final CI run (``bash .ci/run`` on a clean clone of commit a72b0c7):
 
-@@CMP@@
+======== ======== =========== ==========================
+corner   errors   decide (ps) offset, mean -/+ 3 sigma
+                              (mV)
+======== ======== =========== ==========================
+tt       0        550.8       -5.9 to 6.0
+sf_cold  0        704.5       -5.0 to 5.4
+ss_hot   0        863.9       -4.6 to 5.8
+fs_hot   0        463.3       -6.5 to 8.3
+ff_hot   0        390.6       -8.7 to 9.0
+======== ======== =========== ==========================
 
-The offset misses 6 mV at three sigma at @@CMP_MISS@@. A wider pair with
+The offset misses 6 mV at three sigma at tt (by 0.01 mV), fs_hot and ff_hot. A wider pair with
 longer feed devices (doc/attempts/cmp_offset_3_wider_pair.md) pushed the
 ss_hot decision past half a TCLK period, which breaks the test mode, so
 the present design stays, and the row keeps its three records and its
@@ -274,55 +324,60 @@ Crossings
 ``make crossings`` runs the path bench (pap_ls and pap_drv extracted)
 and each block's shortest bench (pap_buf, pap_div and pap_cmp on the
 schematic) once at six crossings outside CI. The figures below are from
-that sweep on commit 27f5860, run one corner and bench a job, six at a
-time, with the same ``signoff sim bench/crossings.toml BENCH --corner C
---samples 0`` commands that the make target runs.
+that sweep on commit a72b0c7, run one crossing a job, six at a time,
+each in its own copy of the checkout, with the same ``signoff sim
+bench/crossings.toml BENCH --corner C --samples 0`` commands that the
+make target runs.
 
 ============== ======= ======= ===== ===== ====== ====== ====== =========== ===============
 crossing       tpd     tpd     rise  fall  DCD    skew   skew   edge diff   kick B / A
                rise    fall                       rise   fall   rise / fall
                (ps)    (ps)    (ps)  (ps)  (ps)   (ps)   (ps)   (ps)        (mV)
 ============== ======= ======= ===== ===== ====== ====== ====== =========== ===============
-ss_cold        1262.4  1241.6  88.6  83.3  -20.8  3.0    2.1    2.80/-0.70  -50.8/-33.2
-ff_cold        699.8   696.4   62.2  63.9  -3.5   -3.3   4.0    0.92/0.32   -181.3/-174.7
-fs_hot_lowvdd  1181.9  1178.5  96.1  90.4  -3.4   -7.3   8.9    2.13/-0.13  -109.2/-103.0
-sf_hot         1140.4  1163.0  104.0 110.1 22.5   0.9    6.5    3.69/2.23   -147.3/-115.3
-ss_hot_bcs     1563.2  1570.9  128.8 122.3 7.7    0.04   6.0    3.85/0.06   -75.7/-46.3
-ff_hot_wcs     861.5   869.6   79.0  82.5  8.0    -5.4   7.4    1.69/1.17   -145.1/-131.2
+ss_cold        1286.4  1266.1  90.7  88.7  -20.3  3.0    2.1    2.80/-0.68  -54.1/-33.2
+ff_cold        681.3   676.7   64.5  67.8  -4.6   -3.2   4.0    0.91/0.32   -181.4/-175.0
+fs_hot_lowvdd  1172.9  1171.9  99.1  96.4  -1.0   -7.4   9.0    2.13/-0.10  -110.5/-106.7
+sf_hot         1105.7  1124.2  108.3 115.9 18.4   0.8    6.5    3.66/2.22   -146.9/-116.7
+ss_hot_bcs     1559.3  1566.4  132.4 129.6 7.1    -0.0   6.2    3.72/-0.05  -76.5/-49.8
+ff_hot_wcs     837.3   843.5   82.3  87.2  6.2    -5.4   7.3    1.68/1.16   -146.1/-132.4
 ============== ======= ======= ===== ===== ====== ====== ====== =========== ===============
 
-Nominal DCD holds 40 ps at every crossing; its widest figures, -20.8 ps
-at ss_cold and +22.5 ps at sf_hot, lie outside the 20 ps of the stretch
-row dcd_tt_20, which is judged at tt only. Edges stay below 150 ps. The
-skew rows miss at the crossings as they do at the corners: skew_rise at
-fs_hot_lowvdd and ff_hot_wcs, skew_fall at fs_hot_lowvdd, sf_hot,
-ss_hot_bcs and ff_hot_wcs.
+Nominal DCD holds 40 ps at every crossing; -20.3 ps at ss_cold lies just
+outside the 20 ps of the stretch row dcd_tt_20, which is judged at tt
+only. Edges stay below 150 ps. The skew rows miss at the crossings as
+they do at the corners: skew_rise at fs_hot_lowvdd and ff_hot_wcs,
+skew_fall at fs_hot_lowvdd, sf_hot, ss_hot_bcs and ff_hot_wcs. The path
+bench always misses the two delay rows, which the limits file records as
+out of reach.
 
-The comparator (bench/cmp.sp) made no wrong decision at any crossing.
-Its rising decisions came 318 ps (ff_cold), 340 ps (ff_hot_wcs), 643 ps
-(fs_hot_lowvdd), 407 ps (sf_hot) and 777 ps (ss_hot_bcs) after TCLK
-rose. At ss_cold the run failed: the rising decision came 874 ps after
-TCLK rose, and the falling decisions were not found within half a
-period, that is more than 1016 ps after TCLK rose. The counter takes BIT
-when TCLK falls, so at ss, -20 C, VDD 1.08 V the test mode would read
-late decisions; the bits were right when taken at three quarters of the
-period. The case is listed in signoff/pending under the key crossings.
+The comparator (bench/cmp.sp) made no wrong decision at five crossings,
+and its worst decision came 378 ps (ff_cold), 383 ps (ff_hot_wcs),
+698 ps (fs_hot_lowvdd), 447 ps (sf_hot) and 874 ps (ss_hot_bcs) after
+TCLK rose, within the 900 ps of cmp_decide. At ss_cold the run failed:
+the rising decisions came 869 to 874 ps after TCLK rose, and the falling
+decisions were not found within half a period, that is more than
+1016 ps after TCLK rose. The counter takes BIT when TCLK falls, so at
+ss, -20 C and VDD 1.08 V the test mode would read late decisions; in the
+sweep on commit 27f5860 the bits were right when taken at three quarters
+of the period. The case is listed in signoff/pending under the key
+crossings.
 
-The divider (bench/div.sp) gave a ratio of 0.12499 to 0.12508 and a
+The divider (bench/div.sp) gave a ratio of 0.12477 to 0.12508 and a
 deviation after OUT's edges of 1.39 to 1.77 % (3 % row); its SNS rise
 took 82.5 ps (ff_cold), 103.0 ps (ff_hot_wcs), 120.7 ps (fs_hot_lowvdd),
 134.5 ps (sf_hot), 110.9 ps (ss_cold) and 160.2 ps (ss_hot_bcs). On the
-1 us power-up ramp, OUT rose no higher than 9.9 to 16.6 mV and B no
-higher than 0.13 to 0.24 V at every crossing, with no false flip.
+1 us power-up ramp, OUT rose no higher than 9.5 to 17.5 mV and B no
+higher than 0.14 to 0.26 V at every crossing, with no false flip.
 
 Power-up with MP2 favoured
 --------------------------
 
 ``make powerup-mp2`` runs the 1 us power-up ramp at sf_cold and fs_hot
-with MP2's threshold moved in B's favour by 6.75 mV (three sigma of the
-kit's threshold mismatch for its 4 um2), 50 mV and 150 mV, on the
-schematic, because the deck alters a schematic device. OUT stayed at
-12.8 mV or less in every case (doc/design_review.rst, W3), where the
+with MP2's threshold moved in B's favour by 6.75 mV (above three sigma
+of the kit's threshold mismatch for its 5 um2, 6.04 mV), 50 mV and
+150 mV, on the schematic, because the deck alters a schematic device.
+On commit a72b0c7 OUT stayed at 12.6 mV or less at sf_cold and 8.7 mV or
+less at fs_hot in every case (doc/design_review.rst, W3), where the
 second cut reached 0.79 V at 150 mV.
 
 Open risks
@@ -330,7 +385,13 @@ Open risks
 
 - At ss, -20 C and VDD 1.08 V the comparator's falling decisions come
   later than half a TCLK period (Crossings above).
-- DCD at ss_hot with mismatch misses 40 ps (DCD with mismatch above).
+- DCD at ss_hot with mismatch holds 40 ps by 0.3 ps (DCD with mismatch
+  above).
+- At ss_hot an input pulse shorter than about 774 ps does not reach OUT
+  (scratch reruns of the CI testmode deck of 9bcb0b2 with the present
+  sizes, doc/failures.md); the 40 % duty test point at 800 ps passes with
+  about 26 ps to spare, and 2 Gb/s data does not pass (stretch row
+  ddj_2g).
 - The NOR SR latch of pap_cmp has no defined power-up state. It settled
   in every transient run so far, but nothing sets its direction.
 - X takes 3.4 ns to fall and XB 5.2 ns to rise after EN rises at ss_hot

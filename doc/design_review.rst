@@ -62,9 +62,9 @@ Faults found in the plan
      - high
      - The kick carries part of the flip, and mismatch has 16 ps of the DCD
        budget. The split pre-drivers did not help (doc/design_notes.rst).
-     - Row dcd at five corners with 16 samples. It misses (mean and three
-       sigma reach -70.5 ps at fs_hot and +59.4 ps at sf_cold) and is
-       pending.
+     - Row dcd at five corners with 16 samples. The plan's form missed
+       (-70.5 ps at fs_hot and +59.4 ps at sf_cold at three sigma); the
+       held driver of V1 meets it at every corner (CI run of a72b0c7).
    * - R5
      - Kickback moves VREF (25 fF behind 1 kOhm) far more than SNS (160 fF),
        a 10 to 20 mV offset on both edges.
@@ -84,7 +84,8 @@ Faults found in the plan
      - The budget counts both edges and the pair is sized for 6 mV at three
        sigma.
      - Own row cmp_offset with 16 samples at every corner. It misses (6.0 mV
-       at three sigma at tt, 9.0 mV at ff_hot) and is pending.
+       at three sigma at tt, 8.3 mV at fs_hot, 9.0 mV at ff_hot) and is
+       pending with three records (doc/attempts/cmp_offset_*.md).
    * - R7
      - D needs one inversion more than DB, and one lv stage of skew gives
        about -50 ps of DCD.
@@ -192,9 +193,9 @@ cases are from the CI run of commit 057b71c unless a cell names another run.
        (16 fF), and the path bench prints their net step on A and B.
      - Row dcd at five corners with 16 samples. The net step is negative at
        every corner (path.kick_a_mv and path.kick_b_mv). Nominal DCD now
-       spans 15 ps over the corners against 88 ps, and four corners hold
-       40 ps with mismatch. ss_hot misses and is pending with three
-       recorded attempts (doc/attempts/dcd_*.md).
+       spans 11.6 ps over the corners against 88 ps, and every corner
+       holds 40 ps with mismatch, pap_ls and pap_drv extracted (ss_hot
+       -18.6 to +39.7 ps, CI run of a72b0c7).
    * - V2
      - The rising path's parts add up to 839 ps at ss_hot and 447 ps at
        ff_hot, so 450 ps cannot be met with the specified blocks.
@@ -285,14 +286,14 @@ was reviewed before the design work.
        start of a VDDH ramp.
      - Rows powerup_hold and powerup_mismatch; the recorded run
        ``make powerup-mp2`` (MP2's threshold moved 6.75 mV, 50 mV and
-       150 mV in B's favour at sf_cold and fs_hot) kept OUT at 12.8 mV or
-       less on the schematic, where the second cut reached 0.79 V at
-       150 mV.
+       150 mV in B's favour at sf_cold and fs_hot) kept OUT at 12.6 mV or
+       less on the schematic of a72b0c7, where the second cut reached
+       0.79 V at 150 mV.
    * - W4
      - The hold's 0.46 mW took the budget over 3 mW once the counter joins.
      - medium
      - The hold, the latch loads and the buffer were sized down, but the IP
-       without the counter takes @@POWER@@ mW at tt (@@RUN@@). A scratch
+       without the counter takes 2.941 mW at tt (CI run of a72b0c7). A scratch
        breakdown at tt, whose run was lost with a machine restart, gave
        the hold 0.34 mW, over its 0.2 mW: its two stacks and keeper switch
        at VDDH on every edge.

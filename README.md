@@ -46,21 +46,21 @@ EN  ---> (two matched      (hv latch,       (hold set  |
 
 ## Results
 
-The figures below come from one CI run (`bash .ci/run` on a clean clone of commit ac0c47f, `signoff run signoff/papshift.toml`, verdict SIGNOFF OPEN, 402 s on 8 cores). Every figure is from the schematic: no block is drawn or extracted yet. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. Rows without figures have no bench yet (the model and the counter's flow), and signoff/pending gives the reason for every unmet row.
+The figures below come from one CI run: `bash .ci/run` on a clean clone of commit a72b0c7, 1015 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml. That run's papshift verdict was SIGNOFF FAIL only because signoff/pending still held a dcd row under which nothing failed; the list was corrected from the same run, and nothing else changed but documents. Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div and pap_cmp from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. Rows without figures have no bench yet (the model and the counter's flow), and signoff/pending gives the reason for every unmet row.
 
 | row | limit | tt | sf_cold | ss_hot | fs_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| delay_rise | <= 450 ps | 600.2 | 660.6 | 965.7 | 670.6 | 498.3 |
-| delay_fall | <= 450 ps | 587.5 | 697.5 | 975.5 | 619.2 | 469.1 |
-| rise_time | <= 150 ps | 88.5 | 68.14 | 130 | 117.2 | 78.76 |
-| fall_time | <= 150 ps | 102.3 | 84.99 | 145.3 | 129.7 | 96.22 |
-| dcd | >= -40 and <= 40 ps | -29.42 to 4.632 (3 sigma) | 13.61 to 59.36 (3 sigma) | -18.77 to 38.34 (3 sigma) | -70.52 to -30.95 (3 sigma) | -44.36 to -13.43 (3 sigma) |
-| code_error (duty=0.4) | >= -2 and <= 2 LSB | -0.3218 | -0.9677 | -0.3146 | 0.05919 | -0.7611 |
-| code_error (duty=0.5) | >= -2 and <= 2 LSB | 0.2707 | -0.3762 | -0.4764 | -0.4039 | -0.1563 |
-| power | <= 3 mW | 2.594 |  |  |  |  |
-| idle_current | <= 1 uA |  |  |  |  | 0.2417 |
-| powerup_hold (ramp=100u) | <= 0.1 V | 0.000153 | 0.0002293 | 0.000104 | 9.48e-05 | 0.0001174 |
-| powerup_hold (ramp=1u) | <= 0.1 V | 0.007838 | 0.008848 | 0.00731 | 0.006244 | 0.00513 |
+| delay_rise | <= 450 ps | 996 | 1065 | 1566 | 1134 | 832 |
+| delay_fall | <= 450 ps | 993.6 | 1061 | 1574 | 1138 | 838 |
+| rise_time | <= 150 ps | 91.06 | 70.49 | 134.1 | 120.6 | 81.28 |
+| fall_time | <= 150 ps | 91.11 | 76.74 | 131.1 | 114.5 | 86.21 |
+| dcd | >= -40 and <= 40 ps | -11 to 8.679 (3 sigma) | -20.53 to 15.11 (3 sigma) | -18.64 to 39.73 (3 sigma) | -6.632 to 16.45 (3 sigma) | -1.079 to 15.21 (3 sigma) |
+| code_error (duty=0.4) | >= -2 and <= 2 LSB | -0.4116 | -0.5208 | 0.0009386 | 0.2204 | -0.7911 |
+| code_error (duty=0.5) | >= -2 and <= 2 LSB | 0.06913 | -0.1121 | -1.126 | 0.053 | -0.2151 |
+| power | <= 3 mW | 2.941 |  |  |  |  |
+| idle_current | <= 1 uA |  |  |  |  | 0.281 |
+| powerup_hold (ramp=100u) | <= 0.1 V | 0.001001 | 0.001635 | 0.0004671 | 0.000255 | 0.0002573 |
+| powerup_hold (ramp=1u) | <= 0.1 V | 0.01066 | 0.01128 | 0.01282 | 0.01014 | 0.01188 |
 | job_tt | <= 0 bits | 0 |  |  |  |  |
 | job | <= 0 bits | 0 | 0 | 0 | 0 | 0 |
 | model_dcd | >= -5 and <= 5 ps |  |  |  |  |  |
@@ -72,23 +72,38 @@ The figures below come from one CI run (`bash .ci/run` on a clean clone of commi
 | hold_slack_slow | >= 0 ns |  |  |  |  |  |
 | hold_slack_fast | >= 0 ns |  |  |  |  |  |
 | route_violations | <= 0 |  |  |  |  |  |
-| ddj_2g (stretch) | <= 25 ps | 25.67 |  |  |  |  |
-| dcd_tt_20 (stretch) | >= -20 and <= 20 ps | -12.68 |  |  |  |  |
-| skew_rise | >= -5 and <= 5 ps | -0.4831 | 5.861 | -2.611 | -7.368 | -1.723 |
-| skew_fall | >= -5 and <= 5 ps | 7.053 | -6.356 | 15.8 | 12.14 | 3.103 |
-| powerup_mismatch (ramp=1u) | <= 0.1 V |  | 0.008435 to 0.009327 (8 samples) |  | 0.005952 to 0.006397 (8 samples) |  |
+| ddj_2g (stretch) | <= 25 ps | 253.9 |  |  |  |  |
+| dcd_tt_20 (stretch) | >= -20 and <= 20 ps | -2.431 |  |  |  |  |
+| skew_rise | >= -5 and <= 5 ps | -1.511 | 3.4 | -0.4931 | -6.725 | -5.07 |
+| skew_fall | >= -5 and <= 5 ps | 4.815 | 0.7523 | 6.608 | 10.21 | 7.036 |
+| buf_edge_rise | >= -10 and <= 10 ps | 2.318 | 1.638 | 3.802 | 3.039 | 1.662 |
+| buf_edge_fall | >= -10 and <= 10 ps | 0.3372 | 0.06083 | -0.07784 | 1.117 | 1.178 |
+| power_ip | <= 2.4 mW | 2.941 |  |  |  |  |
+| powerup_mismatch (ramp=1u) | <= 0.1 V |  | 0.01114 to 0.01229 (8 samples) |  | 0.009116 to 0.01037 (8 samples) |  |
 | code_hold | <= 0 | 0 |  |  |  |  |
 | cmp_errors | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | cmp_decide | <= 900 ps | 550.8 | 704.5 | 863.9 | 463.3 | 390.6 |
 | cmp_offset | >= -6 and <= 6 mV | -5.884 to 6.009 (3 sigma) | -5.005 to 5.443 (3 sigma) | -4.637 to 5.825 (3 sigma) | -6.467 to 8.28 (3 sigma) | -8.688 to 9 (3 sigma) |
 | div_flat | <= 3 % | 0.02985 | 1.825 | 1.711 | 1.612 | 1.574 |
+| rules_lub_ls | <= 0 | 0 |  |  |  |  |
+| rules_space_ls | <= 0 | 0 |  |  |  |  |
+| rules_lub_drv | <= 0 | 0 |  |  |  |  |
+| rules_space_drv | <= 0 | 0 |  |  |  |  |
 
-What this says about the first cut:
+The two drawn blocks, each alone on its extracted layout, in the same run (DRC clean and LVS matched for both):
 
-- The circuit does its job at every corner: PRBS7 at 1 Gb/s arrives with no bit error (job, job_tt), the test-mode code is within 1 LSB of OUT's high time, power is 2.59 mW at tt without the counter's own current, idle current is 0.24 uA at ff_hot, and OUT stays below 10 mV during power-up.
-- The delay is about twice the 450 ps limit at ss_hot, and the DCD misses at the skewed corners. doc/design_notes.rst gives the attempts and the reason.
-- The comparator's offset misses 6 mV at three sigma at the fast corners, and the D to DB skew misses 5 ps at the skewed corners.
-- The power row counts the IP's two supplies. The counter runs co-simulated in RTL and draws no current there until its routed netlist exists.
+| configuration | row | limit | tt | sf_cold | ss_hot | fs_hot | ff_hot |
+|---|---|---|---|---|---|---|---|
+| pap_drv | rise_time | <= 150 ps | 91.06 | 70.48 | 134.0 | 120.6 | 81.28 |
+| pap_ls | latch_skew | >= -10 and <= 10 ps | -8.400 | -5.643 | -27.95 | -14.11 | -7.323 |
+
+What this says:
+
+- The circuit does its job at every corner: PRBS7 at 1 Gb/s arrives with no bit error (job, job_tt), the test-mode code is within 1.2 LSB of OUT's high time at 50 % and 40 % duty, idle current is 0.28 uA at ff_hot, and OUT stays below 13 mV during power-up.
+- DCD holds 40 ps at every corner with mismatch on the extracted latch and driver; ss_hot has the least margin (+39.7 ps).
+- The delay is 832 to 1574 ps against 450 ps. The limits file records both delay rows as out of reach, and doc/design_notes.rst gives the floor's parts and the cost of each choice.
+- The comparator's offset misses 6 mV at three sigma at tt (by 0.01 mV), fs_hot and ff_hot, and the D to DB skew misses 5 ps at fs_hot and ff_hot (and skew_fall at ss_hot). The IP takes 2.94 mW at tt against its own 2.4 mW budget (power_ip), within the 3 mW row, but the counter draws no current in that bench until its routed netlist exists.
+- At ss_hot an input pulse shorter than about 774 ps does not reach OUT, so the 40 % duty point has about 26 ps of pulse width to spare there and 2 Gb/s data does not pass (ddj_2g). At ss, -20 C and 1.08 V, the comparator decides later than half a TCLK period (doc/design_notes.rst, Crossings).
 
 ## Tools
 

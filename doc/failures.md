@@ -199,7 +199,7 @@ Each failure met while building papshift, with its cause and its fix, and the ru
 - Fix: more space; the capacitors later moved over the devices.
 
 ## Comparator decided late at ss and -20 C
-- Seen: in the crossing sweep on commit 27f5860 (`signoff sim bench/crossings.toml cmp --corner ss_cold --samples 0`), the falling decisions were not found within half a TCLK period, and the rising decision came 874 ps after TCLK rose. The bits were right when taken at three quarters of the period.
+- Seen: in the crossing sweeps on commits 27f5860 and a72b0c7 (`signoff sim bench/crossings.toml cmp --corner ss_cold --samples 0`), the falling decisions were not found within half a TCLK period, and the rising decisions came 869 to 874 ps after TCLK rose. In the first sweep the bits were right when taken at three quarters of the period.
 - Cause: at VDD 1.08 V and -20 C the PMOS input stage and the latch's series NMOS devices both lose current, and the decision moves past the falling TCLK edge at which the counter takes BIT.
 - Fix: none yet. A wider pair with longer feed devices was slower still at ss_hot (doc/attempts/cmp_offset_3_wider_pair.md); the case is listed in signoff/pending under crossings.
 
