@@ -166,7 +166,7 @@ so the ratio that moves one moves the other alike.
 
 Each of these choices costs more than 50 ps of delay, for the reasons
 below. The parts of the present design come from the final CI run
-(``bash .ci/run`` on a clean clone of commit a72b0c7), pap_ls and pap_drv extracted, nominal devices:
+(``bash .ci/run`` on a clean clone of commit 8b5a4e8), pap_ls and pap_drv extracted, nominal devices:
 
 ======= =========== ============== ========== =========== =============== ===============
 corner  buffer (ps) pull-down (ps) latch (ps) driver (ps) rise delay (ps) fall delay (ps)
@@ -201,7 +201,7 @@ DCD with mismatch
 
 The dcd row is judged at mean minus and plus three sigma of 16
 fixed-seed mismatch samples, with pap_ls and pap_drv extracted, in the
-final CI run (``bash .ci/run`` on a clean clone of commit a72b0c7):
+final CI run (``bash .ci/run`` on a clean clone of commit 8b5a4e8):
 
 ======= ============ ======= ========= ========== =====================
 corner  nominal (ps) samples mean (ps) sigma (ps) mean -/+ 3 sigma (ps)
@@ -251,7 +251,7 @@ Power
 
 The power bench averages both supplies over one whole K = 64 window of
 TCLK (65 data periods) with the test mode on and 1010 at 1 Gb/s. In the
-final CI run (``bash .ci/run`` on a clean clone of commit a72b0c7) it gives 2.941 mW at tt, which is the IP
+final CI run (``bash .ci/run`` on a clean clone of commit 8b5a4e8) it gives 2.941 mW at tt, which is the IP
 without the counter, because the counter runs co-simulated and draws no
 current there; the own row power_ip holds this at 2.4 mW and misses
 (W4). A scratch rerun of the CI power deck of 9bcb0b2 (loads at W/L 15,
@@ -269,7 +269,7 @@ With paths of equal composition, D and DB agree to within a few ps at
 tt, but inside each path the rising output leads the falling one by a
 margin that follows the process skew, because the final inverter
 dominates each path's delay (doc/attempts/skew_3_equal_paths.md). In the
-final CI run (``bash .ci/run`` on a clean clone of commit a72b0c7), pap_ls and pap_drv extracted:
+final CI run (``bash .ci/run`` on a clean clone of commit 8b5a4e8), pap_ls and pap_drv extracted:
 
 ======= ============== ============== =========== ============ =========== ============ ========================
 corner  skew rise (ps) skew fall (ps) D rise (ps) DB rise (ps) D fall (ps) DB fall (ps) edge diff rise/fall (ps)
@@ -299,7 +299,7 @@ stage's tail off as soon as the latch decides. The pair then never
 reaches full inversion, which keeps its channel charge and so the
 kickback small. The NOR SR latch holds BIT through the reset phase, and
 VREF passes a 6 kOhm rppd onto a cmim of about C1 + C2, so both inputs
-see the same source. In the final CI run (``bash .ci/run`` on a clean clone of commit a72b0c7):
+see the same source. In the final CI run (``bash .ci/run`` on a clean clone of commit 8b5a4e8):
 
 ======== ======== =========== ==========================
 corner   errors   decide (ps) offset, mean -/+ 3 sigma

@@ -46,7 +46,7 @@ EN  ---> (two matched      (hv latch,       (hold set  |
 
 ## Results
 
-The figures below come from one CI run: `bash .ci/run` on a clean clone of commit a72b0c7, 1015 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml. That run's papshift verdict was SIGNOFF FAIL only because signoff/pending still held a dcd row under which nothing failed; the list was corrected from the same run, and nothing else changed but documents. Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div and pap_cmp from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. Rows without figures have no bench yet (the model and the counter's flow), and signoff/pending gives the reason for every unmet row.
+The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 8b5a4e8 with an empty HOME, 1108 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml (SIGNOFF OPEN); nothing is signed off while a row is open. Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div and pap_cmp from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. Rows without figures have no bench yet (the model and the counter's flow), and signoff/pending gives the reason for every unmet row.
 
 | row | limit | tt | sf_cold | ss_hot | fs_hot | ff_hot |
 |---|---|---|---|---|---|---|
