@@ -389,7 +389,7 @@ Open risks
   above).
 - At ss_hot an input pulse shorter than about 774 ps does not reach OUT
   (scratch reruns of the CI testmode deck of 9bcb0b2 with the present
-  sizes, doc/failures.md); the 40 % duty test point at 800 ps passes with
+  sizes scaled into its extracted netlists, doc/failures.md); the 40 % duty test point at 800 ps passes with
   about 26 ps to spare, and 2 Gb/s data does not pass (stretch row
   ddj_2g).
 - The NOR SR latch of pap_cmp has no defined power-up state. It settled

@@ -103,7 +103,7 @@ What this says:
 - DCD holds 40 ps at every corner with mismatch on the extracted latch and driver; ss_hot has the least margin (+39.7 ps).
 - The delay is 832 to 1574 ps against 450 ps. The limits file records both delay rows as out of reach, and doc/design_notes.rst gives the floor's parts and the cost of each choice.
 - The comparator's offset misses 6 mV at three sigma at tt (by 0.01 mV), fs_hot and ff_hot, and the D to DB skew misses 5 ps at fs_hot and ff_hot (and skew_fall at ss_hot). The IP takes 2.94 mW at tt against its own 2.4 mW budget (power_ip), within the 3 mW row, but the counter draws no current in that bench until its routed netlist exists.
-- At ss_hot an input pulse shorter than about 774 ps does not reach OUT, so the 40 % duty point has about 26 ps of pulse width to spare there and 2 Gb/s data does not pass (ddj_2g). At ss, -20 C and 1.08 V, the comparator decides later than half a TCLK period (doc/design_notes.rst, Crossings).
+- At ss_hot an input pulse shorter than about 774 ps does not reach OUT (scratch ngspice reruns of the testmode deck of the CI run of 9bcb0b2, with the present sizes scaled into its extracted netlists; doc/failures.md), so the 40 % duty point has about 26 ps of pulse width to spare there and 2 Gb/s data does not pass (ddj_2g). At ss, -20 C and 1.08 V, the comparator decides later than half a TCLK period (doc/design_notes.rst, Crossings).
 
 ## Tools
 

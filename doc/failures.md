@@ -206,7 +206,7 @@ Each failure met while building papshift, with its cause and its fix, and the ru
 ## Test mode lost OUT at 40 % duty at ss_hot
 - Seen: in the CI run of 3eb6c89, the testmode bench at ss_hot with duty 0.4 found no OUT edge, so code_error gave no value; every other corner and duty passed. A scratch rerun of that run's deck with probes showed B above vddh/2 for only about 300 ps of each 800 ps input pulse, and the hold's node Y reaching 1.33 V before A rose and reset it. Duty 0.42 passed and 0.40 failed in the same deck.
 - Cause: with MP1 and MP2 at W/L 10.5 the latch's rise took 471 ps at ss_hot (path.part_latch_ps, same run), so the pulse on B was too short for the hold's set stack to pass the mid stage's threshold.
-- Fix: MP1 and MP2 at 8.1/0.62 um (W/L 13) and the mid stage at 5.6/9.6 um in place of 7/12 um, so that Y carries less. Scratch reruns of the CI decks of 9bcb0b2 put the threshold near 0.387 duty (774 ps) at ss_hot, against about 0.41 before, and `signoff sim signoff/papshift.toml testmode --corner ss_hot --samples 0 --at duty=0.4` with the redrawn blocks gave code_error 0.001 LSB and an OUT high time of 656 ps. The margin is about 26 ps of pulse width at ss_hot.
+- Fix: MP1 and MP2 at 8.1/0.62 um (W/L 13) and the mid stage at 5.6/9.6 um in place of 7/12 um, so that Y carries less. Scratch ngspice reruns of the CI decks of 9bcb0b2, with these sizes scaled into their extracted netlists, put the threshold near 0.387 duty (774 ps) at ss_hot, against about 0.41 before, and `signoff sim signoff/papshift.toml testmode --corner ss_hot --samples 0 --at duty=0.4` with the redrawn blocks gave code_error 0.001 LSB and an OUT high time of 656 ps. The margin is about 26 ps of pulse width at ss_hot.
 
 ## Latch loads at W/L 15 took the power over 3 mW
 - Seen: with MP1 and MP2 at 9.3/0.62 um, the CI run of 9bcb0b2 gave 3.047 mW at tt in the power row, against 2.871 mW with 6.5/0.62 um (CI run of 3eb6c89), while the 40 % duty case passed at ss_hot.
