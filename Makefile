@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/counter.mk
 include mk/layout.mk
 
-.PHONY: all deps sim test unit signoff fo4 crossings powerup-mp2 clean
+.PHONY: all deps sim test unit signoff fo4 crossings powerup-mp2 alias-run clean
 
 all: test
 
@@ -53,6 +53,19 @@ crossings: deps layout
 # MP2's threshold moved in B's favour; schematic only, because the deck alters a schematic device
 powerup-mp2: deps
 	for corner in sf_cold fs_hot; do $(SIGNOFF) sim bench/crossings.toml powerup_mp2 --corner $$corner --samples 0 --schematic || exit 1; done
+
+# TEST MODE AT A 3 NS TCLK PERIOD
+# the transistor codes at tt beside the model's, in build/alias/codes.md
+ALIAS_DUTIES := 0.5,0.4,0.3
+
+alias-run: deps cosim layout
+	mkdir -p build/alias
+	$(SIGNOFF) sim bench/crossings.toml alias --corner tt --samples 0 --at duty=$(ALIAS_DUTIES) -j 3 --out build/alias/transistors > build/alias/transistors.log 2>&1 \
+		|| { cat build/alias/transistors.log; exit 1; }
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 0 --out build/alias/model > build/alias/model.log 2>&1 \
+		|| { cat build/alias/model.log; exit 1; }
+	$(PYTHON) tools/alias_table.py build/alias/transistors build/alias/model/spec/model/tt/command.log > build/alias/codes.md
+	cat build/alias/codes.md
 
 fo4: deps
 	for corner in ss_hot sf_cold; do $(SIGNOFF) sim $(CONFIG) fo4 --corner $$corner --samples 0 || exit 1; done
