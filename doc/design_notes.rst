@@ -380,6 +380,166 @@ On commit a72b0c7 OUT stayed at 12.6 mV or less at sf_cold and 8.7 mV or
 less at fs_hot in every case (doc/design_review.rst, W3), where the
 second cut reached 0.79 V at 150 mV.
 
+Python model
+------------
+
+model/papshift_model.py composes the figures of each block at one corner
+into OUT's delays and DCD and into the test-mode code. The bench ``model``
+(bench/model/run.py) measures those figures at its corner in one deck a
+block, simulates the whole path at the same corner, feeds the block
+figures to the model and prints the model's figures beside the path's.
+The model takes no figure from the path, so model_dcd compares a
+composition of block figures with the transistors.
+
+The delays add the parts of each edge between half-swing crossings (vdd/2
+on DIN, D and DB, vddh/2 on A, B, Y, M and OUT)::
+
+    t_rise = t(DIN+ to D+) + t(D+ to A-) + t(A- to B+) + t(B+ to Y+) + t(Y+ to M-) + t(M- to OUT+)
+    t_fall = t(DIN- to DB+) + t(DB+ to B-) + t(B- to A+) + t(A+ to Y-) + t(Y- to M+) + t(M+ to OUT-)
+    DCD    = t_fall - t_rise
+
+A TCLK rising edge at time c reads a one when it falls in the sampled
+span, with times taken from DIN's rising crossing::
+
+    start = t_rise + d_r + Vos / s_r - a_r
+    end   = D * T + t_fall + d_f - Vos / s_f - a_f
+    code  = number of summed edges c_k with (c_k - start) mod T < end - start
+    c_k   = c_0 + k * T_clk, plus the pause for every edge after it
+    error = code - (D * T + DCD) * K / T
+
+Here T is the 2 ns data period, D the input duty, d the divider's delay
+from OUT at vddh/2 to SNS at vddh/16, Vos the comparator's offset (SNS
+less VREF at which BIT turns to one), s SNS's slope at the crossing and a
+the aperture, the time from TCLK rising to the instant at which an SNS
+edge is still taken; r and f mark the rising and the falling edge. The
+offset thus turns into a time shift through SNS's slope on each edge. The
+counter sums the decisions of the K edges from the first TCLK rising edge
+after TRST_N rises, and T_clk = T (1 + 1/K) steps the phase by one LSB of
+T/K each decision, so an ideal window reads the floor or the ceiling of
+OUT's high time in LSB. The model takes its phase c_0 from the sources of
+bench/testmode.sp, without the bench drivers' delays.
+
+The jitter figures are estimates, because ngspice has no periodic noise
+analysis and its devices are silent in a transient. For each stage of the
+driver, .noise gives the rms noise at the stage's output from 1 kHz to
+100 GHz with its input held where the output sits at vddh/2, and the
+estimate divides it by the slew of that node at vddh/2 in the driver deck.
+The stages add in quadrature. The comparator's estimate divides the noise
+of SNS against VRI by the slower SNS slope, with OUT held at vddh/2 from
+a source, so it holds the noise of the divider, the reference network and
+the comparator with TCLK low. The hold's keeper makes the whole driver bistable at DC,
+so a source holds each stage's input, and for the hold it also holds M
+where it sits until Y has crossed. A stage held at its switching point
+keeps its highest gain for all time, so the figures are upper estimates.
+
+Every deck includes signoff's header and netlist, so pap_ls and pap_drv
+are extracted and pap_buf, pap_div and pap_cmp are on their schematics:
+
+======================= ============ ================================ ========================== ===========================
+deck                    block        source                           load                       figures
+======================= ============ ================================ ========================== ===========================
+bench/path.sp           whole path   DIN through bench_drv            150 fF, pap_div, pap_cmp   delays, DCD, skews
+bench/model/buf.sp      pap_buf      DIN through bench_drv            pap_ls, outputs open       DIN to D and DB
+bench/model/ls.sp       pap_ls       pap_buf, DIN through bench_drv   pap_drv into 150 fF        pull-down, latch, kick
+bench/model/drv.sp      pap_drv      pap_ls, D and DB from inverters  150 fF, pap_div, pap_cmp   stage delays, slews
+                                     of the buffer's output size
+bench/model/div.sp      pap_div      inverters of the driver's mid    pap_cmp in reset, 150 fF   delay to SNS, SNS slopes
+                                     and last sizes, 2 ns square wave
+bench/offset.sp         pap_cmp      ramp through 200 Ohm and pap_div BIT, 3 fF                  offset in 0.5 mV steps
+bench/model/aperture.sp pap_cmp      the divider deck's source, one   BIT, 3 fF                  aperture of each edge
+                                     edge a TCLK period
+bench/model/noise.sp    pap_drv, SNS stage input held from a source   150 fF, pap_div, pap_cmp   rms noise at stage outputs
+======================= ============ ================================ ========================== ===========================
+
+The buffer, latch and driver decks run the path bench's stimulus and
+measure on its third period. The block decks step at most 5 ps,
+which moved the composed delays by less than 0.1 ps against 1 ps steps
+in scratch runs at tt and ss_hot. The aperture comes from two runs at the
+test mode's TCLK period, each edge one period after the last, first at
+45 ps steps from -100 ps to 400 ps and then at 4 ps steps across the
+first run's result. The edge's time is OUT's crossing plus the divider's
+delay and the offset over the slope, because the kickback moves SNS when
+an edge arrives during a decision. The bench took 71 to 84 s at each
+corner on one core. It is meant for nominal devices, because under
+mismatch each deck would draw its own devices and the blocks would no
+longer be those of the path deck.
+
+The figures below come from ``signoff sim signoff/papshift.toml model
+--corner C --samples 0 --out build/model_runs/C`` at each corner on
+commit c38db44, three corners at a time, nominal devices, pap_ls and
+pap_drv extracted. The model's columns come from the model fed by the
+block decks, and the path column from bench/path.sp on the transistors:
+
+======= ========== ========== ========= ======== ========= ============== =========== =============
+corner  model rise model fall model DCD path DCD DCD error aperture       K = 64 code K = 1024 code
+        (ps)       (ps)       (ps)      (ps)     (ps)      rise/fall (ps) 50 % / 40 % 50 % / 40 %
+======= ========== ========== ========= ======== ========= ============== =========== =============
+tt      996.2      993.8      -2.40     -2.43    0.03      124.2/133.4    32/25       507/404
+sf_cold 1065.0     1061.2     -3.83     -3.85    0.01      154.4/168.7    31/25       502/400
+ss_hot  1567.3     1574.4     7.07      7.76     -0.69     192.8/207.7    32/26       508/406
+fs_hot  1134.5     1138.2     3.71      3.62     0.09      102.9/108.7    32/26       511/408
+ff_hot  832.0      838.1      6.13      6.08     0.05      84.7/89.9      32/26       513/410
+======= ========== ========== ========= ======== ========= ============== =========== =============
+
+model_dcd holds 5 ps at every corner, with 0.69 ps at ss_hot, where the
+driver deck's inverters on D and DB give the driver a set 0.8 ps slower
+than in the path. The comparator takes a falling SNS edge 5 to 15 ps later
+after TCLK than a rising one, so the sampled span is that much shorter
+than OUT's high time, and it dominates the K = 1024 code errors of -2.1 to
+-8.0 LSB. At K = 64 the shift is under half an LSB, and over every phase
+the code stays within 1.23 LSB of OUT's high time (ss_hot, 50 %).
+
+In the same runs, the model reads the cases that the test mode cannot see
+as follows (K = 64, 50 % input, 60 ps of DCD either way, over 256 phases of
+the first summed edge):
+
+=========== ========== ================ =========================
+TCLK period DCD        code at the      codes over the phase
+                       bench's phase
+=========== ========== ================ =========================
+1 ns        +60 ps     32               32 or 64
+1 ns        -60 ps     32               0 or 32
+3 ns        +60 ps     32               32 or 64
+3 ns        -60 ps     32               0 or 32
+=========== ========== ================ =========================
+
+An odd number of nanoseconds takes two phases half a data period apart, so
+a 50 % input reads 32 for most phases whatever its DCD, as review item R10
+expects. With TCLK stopped for 1 ns after the 32nd decision of a K = 64
+window at 50 %, the code reads 46 (tt), 42 (sf_cold), 14 (ss_hot), 36
+(fs_hot) and 54 (ff_hot), up to 22 LSB from OUT's high time with VALID
+high (review item V4). The jitter estimates come to 177 to 447 fs for the
+driver's set edge and 190 to 489 fs for its reset edge, 72 to 161 fs at
+the comparator input and 203 to 514 fs in all, the largest at ss_hot.
+
+``make alias-run`` runs bench/alias.sp, the test mode with TCLK at 3 ns,
+at tt on transistors (pap_ls and pap_drv extracted, the counter
+co-simulated) and the model bench at tt, on commit c38db44:
+
+===== ============================ ================ ===========
+duty  OUT high time on transistors transistor code  model code
+      (ps)
+===== ============================ ================ ===========
+0.5   997.8                        32               32
+0.4   793.9                        32               32
+0.3   568.5                        0                0
+===== ============================ ================ ===========
+
+The transistors read the same code for 50 % and 40 %, as the model
+predicts. At 30 % OUT's high time is 29 ps shorter than the model's
+597.6 ps, because a 600 ps input pulse comes out shorter than the 1 ns
+pulses that the model's delays come from. The code still agrees, since
+the model's sampled span ends 44 ps before the summed edge.
+
+The model counts every decision as resolved. At a 1 ns TCLK period the
+counter takes BIT 500 ps after TCLK rises, earlier than the comparator's
+slowest decision (551 ps at tt in the CI run of 8b5a4e8), so the
+transistor test mode can take late decisions there that the model does
+not hold. The model also takes every delay from
+1010 at 1 Gb/s, so the 40 % codes assume that an 800 ps pulse has the same
+delays, and the 774 ps limit at ss_hot (Open risks) is outside it.
+doc/failures.md records what did not work while the bench was built.
+
 Open risks
 ----------
 

@@ -120,8 +120,11 @@ Faults found in the plan
      - medium
      - The tester accepts a die only when the 50 % and 40 % codes are both
        right; the datasheet lists the aliases.
-     - Model cases at 1 ns and 3 ns and a transistor run at 3 ns are not
-       built yet (pending, with the model and the datasheet).
+     - The model bench prints the codes at 1 ns and 3 ns with 60 ps of DCD
+       either way (32 at the bench's phase, 0 to 64 over the phase), and
+       ``make alias-run`` runs the test mode at 3 ns on transistors beside
+       the model (doc/design_notes.rst, Python model). The datasheet is
+       pending.
    * - R11
      - The counter's flip-flops and the latch nodes were undercounted, and
        the first power table came to 3.2 mW.
@@ -164,7 +167,8 @@ Case found in a second reading
        measured offset once it exists.
      - Own row cmp_offset: offset.vos_mv within 6 mV at three sigma of 16
        fixed-seed samples at every corner. It misses at tt and the fast
-       corners and is pending; the model input is pending with the model.
+       corners and is pending. The model bench runs bench/offset.sp at its
+       corner and turns the offset into a time shift through SNS's slope.
 
 Faults found in the first cut
 -----------------------------
@@ -216,8 +220,9 @@ cases are from the CI run of commit 057b71c unless a cell names another run.
      - A TCLK pause inside a window gives a wrong code with VALID high.
      - medium
      - The tester procedure keeps TCLK running from TRST_N rising to VALID.
-     - Covered by the datasheet and the model, which are not built yet
-       (pending model and datasheet).
+     - The model bench prints a code with TCLK stopped for 1 ns inside a
+       K = 64 window, 14 to 54 for a 50 % input. The datasheet is
+       pending.
    * - V5
      - The power bench held no counter and averaged 7.88 TCLK periods.
      - medium
@@ -231,7 +236,8 @@ cases are from the CI run of commit 057b71c unless a cell names another run.
        edge of PRBS7 is slower than the 1010 figure.
      - low
      - The datasheet will give the worst PRBS7 edge beside the 1010 figure.
-     - Covered by the datasheet and the model, which are not built yet.
+     - Covered by the datasheet, which is not built yet. The model takes
+       every delay from 1010 and does not give the isolated edge.
    * - V7
      - The pending list left out a corner where skew_fall missed.
      - low

@@ -62,7 +62,7 @@ def rows(transistors, model_log):
 
 
 def table(lines):
-    text = ["| duty | OUT high time (ps) | transistors | model |", "|---|---|---|---|"]
+    text = ["| duty | OUT high time on transistors (ps) | transistor code | model code |", "|---|---|---|---|"]
     text += [f"| {duty:g} | {high:.1f} | {code} | {predicted} |" for duty, high, code, predicted in lines]
     return "\n".join(text)
 

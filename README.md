@@ -46,7 +46,7 @@ EN  ---> (two matched      (hv latch,       (hold set  |
 
 ## Results
 
-The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 8b5a4e8 with an empty HOME, 1108 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml (SIGNOFF OPEN); nothing is signed off while a row is open. Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div and pap_cmp from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. Rows without figures have no bench yet (the model and the counter's flow), and signoff/pending gives the reason for every unmet row.
+The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 8b5a4e8 with an empty HOME, 1108 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml (SIGNOFF OPEN); nothing is signed off while a row is open. Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div and pap_cmp from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. Rows without figures had no bench in that run: the model's bench came later, and doc/design_notes.rst (Python model) gives its figures from `signoff sim` runs, while the counter's flow has none yet. signoff/pending gives the reason for every unmet row.
 
 | row | limit | tt | sf_cold | ss_hot | fs_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -101,6 +101,7 @@ What this says:
 
 - The circuit does its job at every corner: PRBS7 at 1 Gb/s arrives with no bit error (job, job_tt), the test-mode code is within 1.2 LSB of OUT's high time at 50 % and 40 % duty, idle current is 0.28 uA at ff_hot, and OUT stays below 13 mV during power-up.
 - DCD holds 40 ps at every corner with mismatch on the extracted latch and driver; ss_hot has the least margin (+39.7 ps).
+- The Python model, composed from one deck a block, gives DCD within 0.69 ps of the whole path at every corner (model_dcd, `signoff sim` runs on commit c38db44), and it shows that a TCLK period of 1 ns or 3 ns reads 32 for a 50 % input with 60 ps of DCD either way.
 - The delay is 832 to 1574 ps against 450 ps. The limits file records both delay rows as out of reach, and doc/design_notes.rst gives the floor's parts and the cost of each choice.
 - The comparator's offset misses 6 mV at three sigma at tt (by 0.01 mV), fs_hot and ff_hot, and the D to DB skew misses 5 ps at fs_hot and ff_hot (and skew_fall at ss_hot). The IP takes 2.94 mW at tt against its own 2.4 mW budget (power_ip), within the 3 mW row, but the counter draws no current in that bench until its routed netlist exists.
 - At ss_hot an input pulse shorter than about 774 ps does not reach OUT (scratch ngspice reruns of the testmode deck of the CI run of 9bcb0b2, with the present sizes scaled into its extracted netlists; doc/failures.md), so the 40 % duty point has about 26 ps of pulse width to spare there and 2 Gb/s data does not pass (ddj_2g). At ss, -20 C and 1.08 V, the comparator decides later than half a TCLK period (doc/design_notes.rst, Crossings).
@@ -121,6 +122,7 @@ Design runs outside CI:
 - `make layout` builds build/layout/pap_ls.gds and pap_drv.gds from their scripts; `make layout-pictures` remakes doc/pap_ls.png and doc/pap_drv.png.
 - `make crossings` runs the path bench and the shortest bench of the reset, the comparator and the divider at six crossings of process, supplies, temperature and passives (bench/crossings.toml), and lists any run that failed.
 - `make powerup-mp2` runs the 1 us power-up ramp with MP2's threshold moved in B's favour at sf_cold and fs_hot.
+- `make alias-run` runs the test mode at a 3 ns TCLK period on transistors at tt and the model bench at tt, and writes both codes to build/alias/codes.md.
 - `make fo4` repeats the FO4 measurement at ss_hot and sf_cold; `make counter` runs the counter's Icarus bench alone.
 
 `bash .ci/run` is what CI runs.
@@ -132,8 +134,9 @@ Design runs outside CI:
 | ip/ | the analog blocks, one subcircuit a file |
 | layout/ | one KLayout script a drawn block, the kit's PCell helpers and the picture script |
 | rtl/, tb/ | the counter and its self-checking bench |
-| bench/ | ngspice decks, the co-simulation wrapper, the PRBS stimulus (generated by tools/prbs.py), the crossings configuration and the Python post-processing |
+| bench/ | ngspice decks, the co-simulation wrapper, the PRBS stimulus (generated by tools/prbs.py), the crossings configuration, the Python post-processing and the model bench (bench/model/) |
+| model/ | the Python model of the path and the test mode |
 | signoff/ | the configurations, the locked limits they include, and the pending list |
-| tools/ | the PRBS generator, the own layout rules script (LU.b and wide-metal spacing) and the results table generator |
+| tools/ | the PRBS generator, the own layout rules script (LU.b and wide-metal spacing), the results table generator and the table of the 3 ns TCLK run |
 | doc/ | design notes, the design review table, the failures met, the records of attempts on unmet rows (doc/attempts/) and the layout pictures |
-| tests/ | unit tests of the measurements and the rules script, with their cases, and the planted faults |
+| tests/ | unit tests of the measurements, the model and the rules script, with their cases, and the planted faults |

@@ -212,3 +212,24 @@ Each failure met while building papshift, with its cause and its fix, and the ru
 - Seen: with MP1 and MP2 at 9.3/0.62 um, the CI run of 9bcb0b2 gave 3.047 mW at tt in the power row, against 2.871 mW with 6.5/0.62 um (CI run of 3eb6c89), while the 40 % duty case passed at ss_hot.
 - Cause: the latch's contention current follows MP's W/L; a split of that run's power deck gave pap_ls 1.11 mW and pap_drv 1.38 mW at VDDH.
 - Fix: W/L 13 with a lighter mid stage (above): 2.956 mW in a scratch rerun of that power deck. Smaller kick capacitors (10 fF) saved 0.007 mW and stronger hold stacks on BB slowed the set, so neither was kept.
+
+## Model bench: blocks simulated alone gave 112 to 175 ps of DCD
+- Seen: scratch runs at tt, ss_hot and fs_hot composed the model from a buffer with D and DB open, a latch driven by bench drivers with A and B open, and a driver fed by two hv inverters that switched A and B together into 150 fF. The model's DCD read 112.3, 175.4 and 158.3 ps against -2.4, 7.8 and 3.6 ps from the path bench.
+- Cause: with A and B switching together the hold's reset waits for BB, which put the driver's reset at 496 ps against 419 ps at tt. The buffer was 24 ps faster without its latch and the latch's pull-down 60 ps slower behind bench drivers.
+- Fix: each block deck takes the real previous block, or inverters of the buffer's output size on D and DB, as its source and the real next block as its load (doc/design_notes.rst, Python model). The model's DCD then came within 0.7 ps of the path's at every corner.
+
+## Model bench: the aperture read on SNS moved with the kickback
+- Seen: in scratch runs of bench/model/run.py, the first aperture sweeps timed each edge by SNS's own crossing. The fall less rise aperture read 29.5 ps at tt, two falling SNS crossings came 62 ps apart for a 45 ps step near the aperture at sf_cold, and at fs_hot SNS crossed the threshold twice in one cycle, which stopped the run. The fine sweeps at sf_cold and ss_hot then missed the boundary, because their edges were placed from those crossings.
+- Cause: an SNS edge that arrives during a decision takes the comparator's kickback, so SNS's crossing is not the input that the comparator was given.
+- Fix: the edge's time is OUT's crossing plus the divider's delay from the divider deck, where the comparator is held in reset, and the offset over SNS's slope. The fine sweep spans 30 ps either side of the coarse result. The fall less rise aperture then read 9.2 ps at tt.
+
+## Model bench: the whole driver had no switching point at DC
+- Seen: a scratch noise deck bisected B with A low to put OUT at vddh/2, and OUT stayed high down to B at 0.30 V, where the B inverter is far from switching.
+- Cause: with A low and BB high, only the keeper holds Y, so the hold is bistable and the operating point keeps whichever state it finds.
+- Fix: each stage's input is held from a source while its output sits at vddh/2. With M at vddh/2 the reset stack still found none (Y stayed at 0.07 V), because the keeper alone pulled Y low, so M is held high for the set stack and low for the reset stack, where it sits until Y has crossed.
+
+## Model bench: ngspice tools that did not work
+- `.meas ... deriv` is not supported in ngspice 45 and voided the driver deck, so the slews are taken over 45 to 55 percent of each swing.
+- A vector made with `let` inside a `repeat` loop is lost at the next `op`, which starts a new plot, so the bisection keeps its bounds in `set` variables through `$&`.
+- 1 ps steps in the block decks took five times as long and moved the composed delays by less than 0.1 ps against 5 ps steps (scratch runs at tt and ss_hot), so the block decks step at 5 ps; the path deck keeps bench/path.sp's 1 ps.
+
