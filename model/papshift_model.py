@@ -157,6 +157,8 @@ def sampled_window(f, duty, period=TEST_PERIOD, dcd_value=None):
     the falling edge the offset makes the crossing earlier. The comparator takes
     SNS one aperture after TCLK rises, so the span opens an aperture earlier.
     """
+    if isinstance(duty, bool) or not isinstance(duty, (int, float)) or not 0 <= duty <= 1:
+        raise ModelError(f"duty is {duty!r}, not a fraction from 0 to 1")
     rise = delay_rise(f)
     fall = rise + out_high_time(f, duty, period, dcd_value)
     start = rise + f.div_delay_rise + f.cmp_offset / f.sns_slope_rise - f.cmp_aperture_rise

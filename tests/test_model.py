@@ -214,6 +214,12 @@ def test_k_must_be_a_power_of_two(k):
         model.lsb(k)
 
 
+@pytest.mark.parametrize("duty", [1.2, -0.1, "0.5", None])
+def test_duty_outside_zero_to_one_fails(duty):
+    with pytest.raises(model.ModelError, match="duty"):
+        model.code(ideal(), duty, 64, model.equivalent_period(64), 0.0)
+
+
 def test_pause_outside_the_window_fails():
     f = ideal()
     with pytest.raises(model.ModelError):
