@@ -14,7 +14,17 @@ for tool in iverilog vvp; do
 done
 
 # COMPILE AND RUN
-iverilog -g2012 -Wall -o "$build/pap_counter_tb.vvp" rtl/pap_counter.sv tb/pap_counter_tb.sv
+# the RTL instantiates the kit's clock gate; Icarus ignores the cell models' specify blocks
+cells="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+for file in "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v"; do
+    if [ ! -f "$file" ]; then
+        echo "counter: $file not found" >&2
+        exit 1
+    fi
+done
+iverilog -g2012 -Wall -s pap_counter_tb -o "$build/pap_counter_tb.vvp" rtl/pap_counter.sv tb/pap_counter_tb.sv \
+    "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" > "$build/compile.log" 2>&1 \
+    || { cat "$build/compile.log" >&2; exit 1; }
 vvp -n "$build/pap_counter_tb.vvp" > "$build/run.log"
 cat "$build/run.log"
 

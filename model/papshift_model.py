@@ -213,10 +213,10 @@ def worst(values):
 def first_counted_edge(tclk, data_start, clock_start, reset_release):
     """First summed TCLK edge after DIN's first rising crossing.
 
-    The counter sums the decisions of the K edges from the first TCLK rising
+    The counter sums the decisions of the K edges from the second TCLK rising
     edge after TRST_N rises.
     """
-    count = math.floor((reset_release - clock_start) / tclk) + 1
+    count = math.floor((reset_release - clock_start) / tclk) + 2
     return clock_start + max(count, 0) * tclk - data_start
 
 

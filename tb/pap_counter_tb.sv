@@ -109,8 +109,8 @@ module pap_counter_check #(
 
     // REFERENCE MODEL
 
-    // The window is BIT at the falling edges that follow the first K rising
-    // edges after TRST_N rises, and VALID rises on rising edge K + 2.
+    // The window is BIT at the falling edges that follow rising edges 2 to
+    // K + 1 after TRST_N rises, and VALID rises on rising edge K + 2.
     int unsigned model_edges;
     int unsigned model_sum;
 
@@ -124,7 +124,7 @@ module pap_counter_check #(
         if (TRST_N === 1'b1) model_edges++;
 
     always @(negedge TCLK)
-        if (TRST_N === 1'b1 && model_edges >= 1 && model_edges <= K)
+        if (TRST_N === 1'b1 && model_edges >= 2 && model_edges <= K + 1)
             model_sum += BIT;
 
     // CHECKS

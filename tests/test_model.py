@@ -130,8 +130,8 @@ def test_pause_of_one_data_period_leaves_the_code():
 
 
 def test_first_counted_edge_follows_the_reset_release():
-    assert model.first_counted_edge(2.03125e-9, 4.015e-9, 4.515e-9, 10.015e-9) == pytest.approx(6.59375e-9)
-    assert model.first_counted_edge(3e-9, 4.015e-9, 4.515e-9, 10.015e-9) == pytest.approx(6.5e-9)
+    assert model.first_counted_edge(2.03125e-9, 4.015e-9, 4.515e-9, 10.015e-9) == pytest.approx(8.625e-9)
+    assert model.first_counted_edge(3e-9, 4.015e-9, 4.515e-9, 10.015e-9) == pytest.approx(9.5e-9)
 
 
 # WORST
