@@ -6,6 +6,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/counter.mk
+include mk/flow.mk
 include mk/layout.mk
 
 .PHONY: all deps sim test unit signoff fo4 crossings powerup-mp2 clean
@@ -29,7 +30,7 @@ test: unit signoff
 unit: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps cosim layout
+signoff: deps cosim layout flow
 	@for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
 
 # DESIGN RUNS OUTSIDE CI

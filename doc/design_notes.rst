@@ -380,6 +380,98 @@ On commit a72b0c7 OUT stayed at 12.6 mV or less at sf_cold and 8.7 mV or
 less at fs_hot in every case (doc/design_review.rst, W3), where the
 second cut reached 0.79 V at 150 mV.
 
+Counter flow
+------------
+
+``make flow`` (flow/run.sh) takes rtl/pap_counter.sv at K = 64 through the
+kit's stock OpenROAD-flow-scripts on ihp-sg13g2 (flow/config.mk) into
+build/flow/, in 47 s. Yosys reads the RTL with its own SystemVerilog front
+end and maps it at typ_1p20V_25C; the flow repairs with CORNERS = slow
+fast (slow_1p08V_125C and fast_1p32V_m40C from the kit's libs.ref) and
+50 ps setup and hold margins, on two threads (with eight, global
+placement took over 20 s a step on a busy machine, and under 1 s with
+two). The core is at 35 % utilisation with a placement density of 0.60,
+the clock tree has clusters of 8 (the Liberty fanout limit) and a buffer
+distance of 100 um, routing runs on tracks of 0.48 um by 0.42 um on
+Metal1 to Metal5 with a layer adjustment of 0.3, and the fill has no
+decap cells. flow/pap_counter.sdc holds these constraints:
+
+============================= ============================ ===============================================
+constraint                    value                        reason
+============================= ============================ ===============================================
+TCLK                          2.03125 ns                   two 1 Gb/s bits and one LSB
+derate                        0.95 early, 1.05 late        on every cell and net delay
+BIT, max input delay          0.864 ns after TCLK rises    the comparator's worst decision, 863.9 ps at
+                                                           ss_hot (cmp_decide, CI run of 8b5a4e8), used
+                                                           at both corners (390.6 ps at ff_hot)
+BIT, min input delay          0                            no decision moves BIT before TCLK rises
+TRST_N                        false path                   asynchronous from the tester; release_sync takes
+                                                           its rise, and no register counts before two TCLK
+                                                           edges later
+CODE, VALID                   false path                   read as static levels by a slow tester
+============================= ============================ ===============================================
+
+BIT is captured on TCLK's falling edge, so its setup budget is the half
+period less 0.864 ns, about 152 ps, plus the capture register's clock
+latency and less its input buffer and setup time. flow/sta.tcl then
+times the routed layout (6_final.odb with the flow's OpenRCX parasitics,
+6_final.spef) in OpenROAD with one corner's Liberty loaded at a time,
+the SDC above and propagated clocks; each worst slack takes every check
+of its kind, the clock gate's and the latch's among them.
+``signoff sim signoff/papshift.toml flow`` prints the figures of the last
+``make flow``:
+
+======= ============ ============================ =========== =============================
+corner  setup (ns)   worst setup path             hold (ns)   worst hold path
+======= ============ ============================ =========== =============================
+slow    0.238        gate latch to the clock gate 0.291       bit_rise to sum[0]
+fast    0.282        BIT to bit_fall              0.121       bit_rise to sum[0]
+======= ============ ============================ =========== =============================
+
+The detailed router ends with no violation. The block has 74 cells with
+no fill: 18 flip-flops, the gate latch (a latch with reset), 30 logic
+gates, 11 clock buffers (2 of them delay buffers ahead of the ungated
+registers and the latch, which match their clock to the gated registers'
+behind the AND gate), a clock load, 2 input and 8 output buffers, 2 reset
+buffers and a tie cell; they cover 1439 um2 of a 59.0 um by 56.7 um core
+(3348 um2) in a die of 94.5 um square.
+
+tools/gate_spice.py writes the routed netlist on the kit's cell
+subcircuits (build/flow/pap_counter.spice, pins of
+bench/cosim/pap_counter_cosim.inc), with each net's routed wire
+capacitance from 6_final.spef as one capacitor to VSS (165 fF in all),
+and checks that the cells' devices are the sg13_lv and antenna models
+that signoff's header loads. bench/gates.sp runs it with TCLK at
+2.03125 ns, TRST_N released between two rising edges and BIT moving
+0.84 ns after each rising edge through a 64-cycle pattern with 37 ones.
+In ``signoff sim signoff/papshift.toml gates --corner C --samples 0``:
+
+======= ======= ============ ======================== ==============================
+corner  CODE    wrong bits   power counting (uW)      idle, clocks stopped (nA)
+======= ======= ============ ======================== ==============================
+tt      37      0            503.1                    141.4
+ff_hot  37      0            650.6                    898.1
+======= ======= ============ ======================== ==============================
+
+The power is the counter's VDD current over the 64 gated periods; the
+bench drivers feed its inputs from their own supply. A scratch
+report_power of the routed design at typ_1p20V_25C in OpenROAD (input
+activity 0.25) gave 0.69 mW, 64 % of it in the flip-flops and the latch
+and 26 % in the clock tree. The power and idle benches still carry the
+counter co-simulated with no current, so the power row (3 mW, 2.941 mW
+for the IP) and the idle row (1 uA at ff_hot, 0.281 uA) do not count it;
+with it they would read about 3.44 mW and 1.18 uA.
+
+bench/counter_gates.sh runs the RTL's bench (tb/pap_counter_tb.sv, its
+DUT without the K parameter under PAP_GATES, and the K = 64 check alone
+in tb/pap_counter_gates_tb.sv) on the routed netlist with the kit's
+Verilog cell models in Icarus: no failure and no unknown output. Icarus
+ignores the models' specify blocks, so the cells switch with no delay.
+tests/faults/window_end_early.patch sets VALID at K - 2, so the window
+ends one sample early; bench/counter.sh on a patched copy gave 2702
+failures (CODE 63 for 64 ones, VALID one period early), and none without
+it.
+
 Open risks
 ----------
 
@@ -401,5 +493,10 @@ Open risks
 - The comparator resolves 1 mV only while the VRI network matches the
   SNS network; pap_cmp and pap_div are not drawn yet, and their layout
   must draw the two networks alike.
-- The counter draws no current in the power and idle benches until its
-  routed netlist exists, so the power row does not yet count it.
+- The counter draws no current in the power and idle benches. On
+  transistors it draws 0.50 mW at tt while counting and 0.90 uA idle at
+  ff_hot (Counter flow above), more than the power row (3 mW) and the
+  idle row (1 uA) leave beside the IP.
+- The counter's gate-level bench runs with no cell delays, so it relies
+  on Icarus ordering the clock tree's zero-delay events; a change of the
+  tree's depth could show as a failure there that the layout lacks.

@@ -21,7 +21,12 @@ module pap_counter_check #(
     logic [W:0] CODE;
     logic       VALID;
 
+    // The routed netlist has no parameter: it is the K = 64 counter.
+`ifdef PAP_GATES
+    pap_counter dut (
+`else
     pap_counter #(.K(K)) dut (
+`endif
         .TCLK  (TCLK),
         .TRST_N(TRST_N),
         .BIT   (BIT),
