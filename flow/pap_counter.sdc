@@ -3,7 +3,9 @@ set clk_period 2.03125
 
 # CLOCK
 # the test mode's sampling clock: two 1 Gb/s bits and one LSB of 31.25 ps
-create_clock -name TCLK -period $clk_period [get_ports TCLK]
+# The high time is 1.0 ns, not half the period, so that a tester's TCLK of
+# 49 % duty still meets BIT's capture at the falling edge.
+create_clock -name TCLK -period $clk_period -waveform {0 1.0} [get_ports TCLK]
 
 # DERATE
 # 5 % on every cell and net delay, early and late
