@@ -1,4 +1,6 @@
+import dataclasses
 import importlib.util
+import json
 import os
 import subprocess
 import sys
@@ -133,6 +135,27 @@ def test_model_deck_keeps_its_title_and_ends_once(tmp_path):
     assert lines[0].startswith("papshift model, pap_buf")
     assert ".param tclk=3e-09" in lines
     assert [line.lower() for line in lines].count(".end") == 1
+
+
+# BLOCK FIGURES RECORD
+
+def test_block_figures_are_recorded_by_name_in_si_units(tmp_path):
+    names = [field.name for field in dataclasses.fields(bench.model.BlockFigures)]
+    values = {name: (index + 1) * 1e-12 for index, name in enumerate(names)}
+    values.update(buf_d_rise=199.864e-12, cmp_offset=-2.5e-3)
+    path = bench.write_blocks(tmp_path, bench.model.BlockFigures(**values))
+    assert path == tmp_path / "blocks.json"
+    record = json.loads(path.read_text())
+    assert list(record) == names
+    assert record["buf_d_rise"] == 199.864e-12
+    assert record["cmp_offset"] == -2.5e-3
+    assert bench.model.figures_from(record) == bench.model.BlockFigures(**values)
+
+
+def test_block_figures_into_a_missing_folder_fail(tmp_path):
+    values = {field.name: 1e-12 for field in dataclasses.fields(bench.model.BlockFigures)}
+    with pytest.raises(bench.BenchError, match="blocks.json"):
+        bench.write_blocks(tmp_path / "missing", bench.model.BlockFigures(**values))
 
 
 # ENVIRONMENT

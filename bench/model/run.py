@@ -1,3 +1,5 @@
+import dataclasses
+import json
 import math
 import os
 import re
@@ -389,6 +391,16 @@ def block_figures(env):
     return model.figures_from(figures), path
 
 
+def write_blocks(workdir, f):
+    """The block figures that fed the model, by field name in SI units, as a record of the run."""
+    path = Path(workdir) / "blocks.json"
+    try:
+        path.write_text(json.dumps(dataclasses.asdict(f), indent=1) + "\n")
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    return path
+
+
 def report(f, path):
     """The model's figures as (name, value) pairs, in ps, mV and fs."""
     rows = [
@@ -471,6 +483,7 @@ def main():
     try:
         env = environment()
         f, path = block_figures(env)
+        write_blocks(env.workdir, f)
         rows = report(f, path)
     except (BenchError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
