@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 include mk/counter.mk
 include mk/layout.mk
 
-.PHONY: all deps sim test unit signoff fo4 crossings powerup-mp2 alias-run clean
+.PHONY: all deps sim test unit signoff fo4 crossings powerup-mp2 alias-run datasheet-plots clean
 
 all: test
 
@@ -69,6 +69,14 @@ alias-run: deps cosim layout
 
 fo4: deps
 	for corner in ss_hot sf_cold; do $(SIGNOFF) sim $(CONFIG) fo4 --corner $$corner --samples 0 || exit 1; done
+
+# DATASHEET PLOTS
+# drawn from a finished signoff run into doc/, whose PNGs are committed
+RUN ?= build/signoff/papshift
+
+datasheet-plots:
+	@$(PYTHON) -c "import numpy, matplotlib" 2> /dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib
+	$(PYTHON) tools/datasheet_plots.py $(RUN)
 
 clean:
 	rm -rf build
