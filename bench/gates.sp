@@ -1,11 +1,12 @@
 papshift gates: the routed counter on transistors, one K = 64 window at TCLK 2.03125 ns
 .include drivers.inc
 .include ../build/flow/pap_counter.spice
+.include ../ip/pap_sw.sp
 
 .param tclk=2.03125n
 .param t0=4n
 * TCLK rise n (n = 1, 2, ...) starts at t0+(n-1)*tclk. TRST_N rises between rises 3 and 4,
-* so the window takes BIT at the falls after rises 4 to 67, and VALID rises at rise 69.
+* so the window takes BIT at the falls after rises 5 to 68, and VALID rises at rise 69.
 .param trel='t0+2.75*tclk'
 * power over the 64 gated periods: from the fall after rise 5 to the fall after rise 69
 .param tpwr='t0+4.5*tclk'
@@ -54,7 +55,10 @@ XDRT tcks tclk vddb 0 bench_drv
 XDRR rsts trst_n vddb 0 bench_drv
 XDRB bits bit vddb 0 bench_drv
 
-XDUT tclk trst_n bit code0 code1 code2 code3 code4 code5 code6 valid vdd 0 pap_counter
+VENS ens 0 pwl(0 0 1n 0 1.03n {vdd})
+XDRE ens en vddb 0 bench_drv
+XSW en vdd vddc 0 pap_sw
+XDUT tclk trst_n bit code0 code1 code2 code3 code4 code5 code6 valid vddc 0 pap_counter
 * the test pads' buffers
 CC0 code0 0 10f
 CC1 code1 0 10f

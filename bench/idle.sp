@@ -2,6 +2,7 @@ papshift idle: enable low, clocks stopped, current from both supplies
 .include ../ip/papshift.sp
 .include drivers.inc
 .include ../build/flow/pap_counter.spice
+.include ../ip/pap_sw.sp
 
 * SUPPLIES
 * both ramp up at the start, so the state comes from a transient and not an operating point
@@ -26,7 +27,8 @@ XDRR lows trst_n vddb 0 bench_drv
 
 XDUT din en tclk vref out bit vdd vddh 0 papshift
 CSEG out 0 150f
-XCNT tclk trst_n bit code0 code1 code2 code3 code4 code5 code6 valid vddc 0 pap_counter
+XSW en vddc counter_vdd 0 pap_sw
+XCNT tclk trst_n bit code0 code1 code2 code3 code4 code5 code6 valid counter_vdd 0 pap_counter
 
 .tran 100p 1.5u
 

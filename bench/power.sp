@@ -2,6 +2,7 @@ papshift power: test mode on and 1010 at 1 Gb/s
 .include ../ip/papshift.sp
 .include drivers.inc
 .include ../build/flow/pap_counter.spice
+.include ../ip/pap_sw.sp
 
 .param tclk=2.03125n
 * TRST_N rises between TCLK rises 3 and 4, so the counter's window clock runs on rises 6 to 69;
@@ -36,7 +37,8 @@ XDRR rsts trst_n vddb 0 bench_drv
 
 XDUT din en tclk vref out bit vdd vddh 0 papshift
 CSEG out 0 150f
-XCNT tclk trst_n bit code0 code1 code2 code3 code4 code5 code6 valid vddc 0 pap_counter
+XSW en vddc counter_vdd 0 pap_sw
+XCNT tclk trst_n bit code0 code1 code2 code3 code4 code5 code6 valid counter_vdd 0 pap_counter
 
 .tran 2p {4.5n+70*tclk}
 

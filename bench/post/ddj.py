@@ -15,7 +15,13 @@ def source_edges(t0, period, bits):
 
 
 def measure_ddj(time, out, t0, period, bits, vddh):
-    """Data-dependent jitter of OUT's vddh/2 crossings, in seconds, and the edges it covers.
+    """Data-dependent jitter of OUT's vddh/2 crossings, in seconds, and the edges it covers."""
+    residual = edge_residuals(time, out, t0, period, bits, vddh)
+    return residual.max() - residual.min(), len(residual)
+
+
+def edge_residuals(time, out, t0, period, bits, vddh):
+    """Each measured edge's delay less the mean delay, in seconds.
 
     Every edge into bits 1 to 127, one full PRBS7 period, is measured against
     its own bit boundary on the source grid. The mean delay over these edges
@@ -51,7 +57,7 @@ def measure_ddj(time, out, t0, period, bits, vddh):
     if inside != np.count_nonzero(window):
         raise PostError(f"{inside} crossings in the window, the source has {np.count_nonzero(window)} edges")
 
-    return residual.max() - residual.min(), int(np.count_nonzero(window))
+    return residual
 
 
 def main():
