@@ -40,7 +40,7 @@ CSEG out 0 150f
 XSW en vddc counter_vdd 0 pap_sw
 XCNT tclk trst_n bit code0 code1 code2 code3 code4 code5 code6 valid counter_vdd 0 pap_counter
 
-.tran 2p {4.5n+70*tclk}
+.tran 5p {4.5n+70*tclk}
 
 * AVERAGE OVER ONE WINDOW
 .meas tran i_vdd avg i(VDDS) from={tstart} to={tstop}

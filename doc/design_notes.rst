@@ -541,26 +541,55 @@ not hold. The model also takes every delay from
 delays, and the 774 ps limit at ss_hot (Open risks) is outside it.
 doc/failures.md records what did not work while the bench was built.
 =======
-Counter flow
-------------
+Counter
+-------
+
+The counter takes BIT into a latch that is transparent while TCLK is
+high, so it holds the decision from TCLK's falling edge, half a cycle
+after the comparator made it. Its sample count and its sum are each split
+into two low bits and the rest. The kit's clock gate (sg13g2_lgcp_1)
+clocks the low count bits and VALID on every edge of the window, the
+upper count bits only on a carry out of the low bits, the low sum bits
+only when the held decision is one, and the upper sum bits only on a
+carry with a one. The gates' own latches take their enables while TCLK is
+low, so the sum's gate retimes the held decision to the next rising edge
+(R8). Two flip-flops behind a fifth gate synchronise TRST_N's rise and
+then stop. The window counts the decisions of rising edges 2 to K + 1
+after TRST_N rises, and VALID rises on edge K + 2, which is always a
+carry into the upper count bits. The first cut clocked 18 flip-flops on
+every edge and drew 503 uW on transistors while counting
+(doc/attempts/power_*.md), and the gated counter draws less, but still
+too much for the power row (Power above). Two reviews of the change are
+in doc/design_review.rst (counter clock gating).
+
+The routed counter leaks 0.9 uA at ff_hot, more than the idle row leaves
+beside the IP, so pap_sw powers it only while EN is high: an sg13_lv
+header 120/0.3 um, whose gate is EN's complement, and 1 pF of cap_cmim on
+its rail VDDC, which supplies the clock edges' charge. With EN low VDDC
+falls towards VSS, the counter's registers lose their state, and CODE and
+VALID read low; TRST_N is low outside the test mode anyway, and the
+counter is reset again as VDDC comes up.
 
 ``make flow`` (flow/run.sh) takes rtl/pap_counter.sv at K = 64 through the
 kit's stock OpenROAD-flow-scripts on ihp-sg13g2 (flow/config.mk) into
-build/flow/, in 47 s. Yosys reads the RTL with its own SystemVerilog front
-end and maps it at typ_1p20V_25C; the flow repairs with CORNERS = slow
-fast (slow_1p08V_125C and fast_1p32V_m40C from the kit's libs.ref) and
-50 ps setup and hold margins, on two threads (with eight, global
-placement took over 20 s a step on a busy machine, and under 1 s with
-two). The core is at 35 % utilisation with a placement density of 0.60,
-the clock tree has clusters of 8 (the Liberty fanout limit) and a buffer
-distance of 100 um, routing runs on tracks of 0.48 um by 0.42 um on
-Metal1 to Metal5 with a layer adjustment of 0.3, and the fill has no
-decap cells. flow/pap_counter.sdc holds these constraints:
+build/flow/, in under a minute. Yosys reads the RTL with its own
+SystemVerilog front end and maps it at typ_1p20V_25C; the flow repairs
+with CORNERS = slow fast (slow_1p08V_125C and fast_1p32V_m40C from the
+kit's libs.ref) and 50 ps setup and hold margins, on two threads (with
+eight, global placement took over 20 s a step on a busy machine, and
+under 1 s with two). The core is at 35 % utilisation with a placement
+density of 0.60, the clock tree has clusters of 8 (the Liberty fanout
+limit) and a buffer distance of 100 um, routing runs on tracks of
+0.48 um by 0.42 um on Metal1 to Metal5 with a layer adjustment of 0.3,
+and the fill has no decap cells. The kit marks its clock gate
+dont_use, so the flow keeps the RTL's five instances and never sizes
+them. flow/pap_counter.sdc holds these constraints:
 
 ============================= ============================ ===============================================
 constraint                    value                        reason
 ============================= ============================ ===============================================
-TCLK                          2.03125 ns                   two 1 Gb/s bits and one LSB
+TCLK                          2.03125 ns, high 1.0 ns      two 1 Gb/s bits and one LSB; a high time of
+                                                           1.0 ns covers a tester's TCLK of 49 % duty
 derate                        0.95 early, 1.05 late        on every cell and net delay
 BIT, max input delay          0.864 ns after TCLK rises    the comparator's worst decision, 863.9 ps at
                                                            ss_hot (cmp_decide, CI run of 8b5a4e8), used
@@ -572,66 +601,49 @@ TRST_N                        false path                   asynchronous from the
 CODE, VALID                   false path                   read as static levels by a slow tester
 ============================= ============================ ===============================================
 
-BIT is captured on TCLK's falling edge, so its setup budget is the half
-period less 0.864 ns, about 152 ps, plus the capture register's clock
-latency and less its input buffer and setup time. flow/sta.tcl then
-times the routed layout (6_final.odb with the flow's OpenRCX parasitics,
-6_final.spef) in OpenROAD with one corner's Liberty loaded at a time,
-the SDC above and propagated clocks; each worst slack takes every check
-of its kind, the clock gate's and the latch's among them.
-``signoff sim signoff/papshift.toml flow`` prints the figures of the last
-``make flow``:
+flow/sta.tcl times the routed layout (6_final.odb with the flow's
+OpenRCX parasitics, 6_final.spef) in OpenROAD with one corner's Liberty
+loaded at a time, the SDC above and propagated clocks; each worst slack
+takes every check of its kind, the clock gates' among them. BIT reaches
+its latch while the latch is open, so OpenSTA lets the path borrow into
+the transparent phase and reports it at zero slack: at the slow corner it
+borrows 0.38 ns of the 0.96 ns that the high phase allows, and the next
+setup path, from the latch to the upper sum bits' gate, has 0.59 ns.
+The flow's figures on the committed RTL (``make flow``, then
+``signoff sim signoff/papshift.toml flow``):
 
-======= ============ ============================ =========== =============================
-corner  setup (ns)   worst setup path             hold (ns)   worst hold path
-======= ============ ============================ =========== =============================
-slow    0.238        gate latch to the clock gate 0.291       bit_rise to sum[0]
-fast    0.282        BIT to bit_fall              0.121       bit_rise to sum[0]
-======= ============ ============================ =========== =============================
+======= ============ =========== ==============================
+corner  setup (ns)   hold (ns)   note
+======= ============ =========== ==============================
+slow    0            0.275       BIT's latch borrows 0.38 ns
+fast    0            0.116       the same latch path borrows
+======= ============ =========== ==============================
 
-The detailed router ends with no violation. The block has 74 cells with
-no fill: 18 flip-flops, the gate latch (a latch with reset), 30 logic
-gates, 11 clock buffers (2 of them delay buffers ahead of the ungated
-registers and the latch, which match their clock to the gated registers'
-behind the AND gate), a clock load, 2 input and 8 output buffers, 2 reset
-buffers and a tie cell; they cover 1439 um2 of a 59.0 um by 56.7 um core
-(3348 um2) in a die of 94.5 um square.
+The detailed router ends with no violation. The block has 88 cells with
+no fill: 16 flip-flops, the BIT latch, 5 clock gates, 24 two-drive and
+12 one-drive buffers (the clock trees under the five gated clocks and at
+the root, three delay buffers among them, and the port buffers) and the
+counting logic; they cover 1551 um2 of a 3320 um2 core.
 
 tools/gate_spice.py writes the routed netlist on the kit's cell
 subcircuits (build/flow/pap_counter.spice, pins of
 bench/cosim/pap_counter_cosim.inc), with each net's routed wire
-capacitance from 6_final.spef as one capacitor to VSS (165 fF in all),
-and checks that the cells' devices are the sg13_lv and antenna models
-that signoff's header loads. bench/gates.sp runs it with TCLK at
+capacitance from 6_final.spef as one capacitor to VSS, and checks that
+the cells' devices are the sg13_lv and antenna models that signoff's
+header loads. bench/gates.sp runs it behind pap_sw with TCLK at
 2.03125 ns, TRST_N released between two rising edges and BIT moving
 0.84 ns after each rising edge through a 64-cycle pattern with 37 ones.
-In ``signoff sim signoff/papshift.toml gates --corner C --samples 0``:
-
-======= ======= ============ ======================== ==============================
-corner  CODE    wrong bits   power counting (uW)      idle, clocks stopped (nA)
-======= ======= ============ ======================== ==============================
-tt      37      0            503.1                    141.4
-ff_hot  37      0            650.6                    898.1
-======= ======= ============ ======================== ==============================
-
-The power is the counter's VDD current over the 64 gated periods; the
-bench drivers feed its inputs from their own supply. A scratch
-report_power of the routed design at typ_1p20V_25C in OpenROAD (input
-activity 0.25) gave 0.69 mW, 64 % of it in the flip-flops and the latch
-and 26 % in the clock tree. The power and idle benches still carry the
-counter co-simulated with no current, so the power row (3 mW, 2.941 mW
-for the IP) and the idle row (1 uA at ff_hot, 0.281 uA) do not count it;
-with it they would read about 3.44 mW and 1.18 uA.
+The power and idle benches carry the same netlist behind pap_sw, fed from
+a supply of their own so that the counter's share prints apart.
 
 bench/counter_gates.sh runs the RTL's bench (tb/pap_counter_tb.sv, its
 DUT without the K parameter under PAP_GATES, and the K = 64 check alone
 in tb/pap_counter_gates_tb.sv) on the routed netlist with the kit's
 Verilog cell models in Icarus: no failure and no unknown output. Icarus
 ignores the models' specify blocks, so the cells switch with no delay.
-tests/faults/window_end_early.patch sets VALID at K - 2, so the window
-ends one sample early; bench/counter.sh on a patched copy gave 2702
-failures (CODE 63 for 64 ones, VALID one period early), and none without
-it.
+tests/faults/sum_carry_without_bit.patch lets the upper sum bits take a
+carry whenever the low bits read 3, without the decision; bench/counter.sh
+on a patched copy gave 2765 failures, and none without it.
 
 Open risks
 ----------
@@ -649,15 +661,13 @@ Open risks
   in every transient run so far, but nothing sets its direction.
 - X takes 3.4 ns to fall and XB 5.2 ns to rise after EN rises at ss_hot
   (a scratch rerun of the CI path deck of ac0c47f with two more
-  measures), so data is valid about 6 ns after EN. The datasheet will
-  give this time.
+  measures), so data is valid about 6 ns after EN, as the datasheet
+  gives it.
 - The comparator resolves 1 mV only while the VRI network matches the
   SNS network; pap_cmp and pap_div are not drawn yet, and their layout
   must draw the two networks alike.
-- The counter draws no current in the power and idle benches. On
-  transistors it draws 0.50 mW at tt while counting and 0.90 uA idle at
-  ff_hot (Counter flow above), more than the power row (3 mW) and the
-  idle row (1 uA) leave beside the IP.
+- The counter's clock trees and its full-rate registers keep the power
+  row above 3 mW (Power above); the row is pending with three attempts.
 - The counter's gate-level bench runs with no cell delays, so it relies
   on Icarus ordering the clock tree's zero-delay events; a change of the
   tree's depth could show as a failure there that the layout lacks.

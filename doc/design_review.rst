@@ -101,10 +101,10 @@ Faults found in the plan
        bit on one sample and the new one on the next.
      - medium
      - BIT is captured on TCLK's falling edge and retimed to its rising
-       edge.
+       edge, now by a latch and the sum's clock gate (G1 to G5 below).
      - Counter bench (row counter_bench) moves BIT's change across the
-       cycle. The flow's hold rows with the comparator's delays are not
-       built yet (pending).
+       cycle; the flow's setup and hold rows at the slow and fast corners
+       carry BIT's input delays of 0.864 ns and 0 (@R8FLOW@).
    * - R9
      - VALID was a 2 ns pulse and CODE reloaded every window, so an
        asynchronous read near a code edge could return any word.
@@ -130,14 +130,19 @@ Faults found in the plan
        the first power table came to 3.2 mW.
      - medium
      - Per-node budget with the counter from its Liberty, 2.6 mW in all.
-     - Row power at tt (2.59 mW). The counter runs co-simulated and draws no current
-       in that bench until its routed netlist exists (pending).
+     - Row power at tt with the routed counter on transistors behind
+       pap_sw (@R11@). It misses, because the counter's clock trees and
+       full-rate registers cost more than its 0.35 mW budget and the IP
+       more than its 2.4 mW; pending with three attempts
+       (doc/attempts/power_*.md).
    * - R12
      - The routed counter leaks 0.25 to 0.6 uA at ff and 85 C.
      - low
      - The lv share of idle current is 0.6 uA with the counter at half.
-     - Row idle_current at ff_hot (0.24 uA), for now without the counter
-       (pending).
+     - Row idle_current at ff_hot with the routed counter behind pap_sw
+       (@R12@). The counter alone leaked 0.89 uA, more than this review
+       expected, so pap_sw removes its supply while EN is low
+       (doc/failures.md).
    * - R13
      - Extracted runs and faults at every corner bring CI near 35 minutes
        on 8 cores.
@@ -221,23 +226,26 @@ cases are from the CI run of commit 057b71c unless a cell names another run.
      - medium
      - The tester procedure keeps TCLK running from TRST_N rising to VALID.
      - The model bench prints a code with TCLK stopped for 1 ns inside a
-       K = 64 window, 14 to 54 for a 50 % input. The datasheet is
-       pending.
+       K = 64 window, 14 to 54 for a 50 % input; the datasheet's tester
+       procedure and blind spots give the rule and the case.
    * - V5
      - The power bench held no counter and averaged 7.88 TCLK periods.
      - medium
      - The bench now averages one K = 64 window, 64 TCLK periods and 65
        whole data periods. The counter joins on transistors with its
        routed netlist.
-     - Row power; own row power_ip for the IP without the counter. The
-       counter's netlist is pending (counter_netlist).
+     - Row power with the routed counter on transistors behind pap_sw
+       over the 64 counting periods, and own row power_ip for the IP
+       without it (@V5@); both pending with three attempts.
    * - V6
      - At ss_hot the latch nodes do not settle within a bit, so an isolated
        edge of PRBS7 is slower than the 1010 figure.
      - low
-     - The datasheet will give the worst PRBS7 edge beside the 1010 figure.
-     - Covered by the datasheet, which is not built yet. The model takes
-       every delay from 1010 and does not give the isolated edge.
+     - The datasheet gives the worst PRBS7 edge beside the 1010 figure.
+     - The whole bench's post-processing (bench/post/whole.py) prints the
+       1 Gb/s PRBS7 edges' spread and the latest edge after the mean at
+       every corner (@V6@). The model takes every delay from 1010 and
+       does not give the isolated edge.
    * - V7
      - The pending list left out a corner where skew_fall missed.
      - low
@@ -303,8 +311,9 @@ was reviewed before the design work.
        breakdown at tt, whose run was lost with a machine restart, gave
        the hold 0.34 mW, over its 0.2 mW: its two stacks and keeper switch
        at VDDH on every edge.
-     - Row power (3 mW) and own row power_ip (2.4 mW), which misses and is
-       pending.
+     - Row power (3 mW) and own row power_ip (2.4 mW), both pending with
+       three attempts (doc/attempts/power_*.md); power.ip_mw prints the
+       IP's share without the counter (@W4@).
    * - W5
      - The mismatch budget counted only the pull-downs.
      - medium
@@ -312,3 +321,76 @@ was reviewed before the design work.
        input carries 5.2 um2 (A on the hold's 4 um NMOS and 8.5 um PMOS,
        B on an inverter of the same sizes).
      - Row dcd with 16 samples at every corner.
+
+Counter clock gating
+--------------------
+
+The counter's clocking changed when its routed netlist joined the power
+bench, and each step was reviewed from the specification and the changed
+plan alone before it was kept. The first review read the counts and sum
+behind latch-and-AND gates with the retiming flip-flop still in; the
+second read the kit's clock gates, the latch capture of BIT and the
+sum's gate as the retiming stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - The gated counter still draws about 260 uW while counting by the
+       plan's own figures (310 uW for the first cut, at most 51 uW of it
+       in clock edges that gating removes), against the 59 uW that the
+       IP leaves under 3 mW.
+     - high
+     - The kit's clock gate in place of latch and AND, the latch capture
+       without the retiming flip-flop, VALID on the carry clock; measured
+       on transistors at each step (doc/attempts/power_*.md). The row
+       still misses.
+     - Row power with the routed counter behind pap_sw; pending with three
+       attempts.
+   * - G2
+     - The plan listed 16 flip-flops as the 18 of the window, leaving out
+       the capture pair.
+     - low
+     - The design notes (Counter) list the registers as built.
+     - doc/design_notes.rst.
+   * - G3
+     - A latch-and-AND gate glitches when TCLK reaches the AND more than
+       a latch delay after the latch; at 80 ps in the reviewer's delayed
+       model the upper count bits took a glitch and VALID came after 32
+       samples.
+     - medium
+     - The kit's integrated clock gate, whose enable setup and hold its
+       Liberty carries.
+     - The flow's setup and hold rows, which include clock gating checks;
+       row gate_bench on the routed netlist.
+   * - G4
+     - The BIT latch has 152 ps from the latest decision (864 ps at the
+       slow corner) to TCLK's falling edge at the port, against a setup
+       of 159 to 180 ps in the slow Liberty, so it relies on the clock
+       tree's insertion delay; a TCLK of 49 % duty takes another 20 ps.
+     - medium
+     - BIT's 0.864 ns input delay and a TCLK high time of 1.0 ns in the
+       SDC, and the flow's slow setup row must hold. A falling-edge
+       flip-flop was tried in the latch's place and missed by 106 ps,
+       because the tree delayed its clock (doc/failures.md).
+     - Row setup_slack_slow: the latch borrows 0.38 ns of 0.96 ns, and
+       OpenSTA reports it at zero slack (doc/design_notes.rst, Counter).
+   * - G5
+     - The second plan's power argument counted flip-flops only, and five
+       gates and the latch clocked on every edge add about 90 uW.
+     - medium
+     - Measured on transistors before the change was kept, routed with
+       the clock tree (doc/attempts/power_2_kit_gates.md).
+     - Row power, pending.
+
+The reviewers also noted two traps of Icarus 13 for a reset test:
+``$isunknown`` of a concatenation reads one for known values, and a
+variable initialised low gives an asynchronous reset no edge. The
+project's benches test each output alone and drive TRST_N low from an
+initial block after time zero.

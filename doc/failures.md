@@ -233,3 +233,18 @@ Each failure met while building papshift, with its cause and its fix, and the ru
 - A vector made with `let` inside a `repeat` loop is lost at the next `op`, which starts a new plot, so the bisection keeps its bounds in `set` variables through `$&`.
 - 1 ps steps in the block decks took five times as long and moved the composed delays by less than 0.1 ps against 5 ps steps (scratch runs at tt and ss_hot), so the block decks step at 5 ps; the path deck keeps bench/path.sp's 1 ps.
 
+
+## The counter on transistors took the power row past 3 mW
+- Seen: the routed first cut of the counter on transistors (`signoff sim signoff/papshift.toml gates --corner tt --samples 0` on commit 61e38ed) drew 503 uW while counting, against the 59 uW that the IP's 2.941 mW leaves under 3 mW.
+- Cause: 18 flip-flops took every TCLK edge while counting, at about 15 uW each with the clock tree, and the flow builds a small tree under every gated clock.
+- Fix, in part: counts split at their two low bits and clocked through the kit's clock gates, the sum clocked only on a one, and the retiming flip-flop folded into the sum's gate (doc/attempts/power_*.md). The routed counter then draws 440 uW (same bench on commit 82edd30). The power row still misses and stays pending with its three attempts.
+
+## The counter's leakage took the idle row past 1 uA
+- Seen: with the routed counter in the idle bench, `signoff sim signoff/papshift.toml idle --corner ff_hot --samples 0` on commit b5b077e read 1.167 uA, of which the counter took 0.886 uA.
+- Cause: about 90 routed cells of the kit's lv library at the fast corner and 85 C, where the plan had budgeted 0.3 uA for the counter.
+- Fix: pap_sw, an lv header at L = 0.3 um opened only by EN, so the counter is unpowered in the idle state. The same bench on commit 39f5ce3 read 0.328 uA, of which 0.052 uA flows through the switch.
+
+## Falling-edge flip-flop for BIT missed setup after the clock tree
+- Seen: with BIT taken by a falling-edge flip-flop straight into the sum's clock gates, the flow's slow-corner timing (`bash flow/run.sh` in a scratch copy) gave -106 ps of setup slack from that flip-flop to a clock gate's enable.
+- Cause: the flow balanced the flip-flop's clock against the registers behind the clock gates with three delay buffers, so the flip-flop launched 0.47 ns later than the gates took their enable, on a half-cycle path.
+- Fix: BIT is held by a latch transparent while TCLK is high. Its D arrives while it is open, so the half cycle is borrowed and no delay buffer is in the way: the latch borrows 0.38 ns of its 0.96 ns at the slow corner, and the next setup path has 0.59 ns of slack.
