@@ -249,18 +249,26 @@ wait for a rising node.
 Power
 -----
 
-The power bench averages both supplies over one whole K = 64 window of
-TCLK (65 data periods) with the test mode on and 1010 at 1 Gb/s. In the
-final CI run (``bash .ci/run`` on a clean clone of commit 8b5a4e8) it gives 2.941 mW at tt, which is the IP
-without the counter, because the counter runs co-simulated and draws no
-current there; the own row power_ip holds this at 2.4 mW and misses
-(W4). A scratch rerun of the CI power deck of 9bcb0b2 (loads at W/L 15,
-3.047 mW) with a zero-volt source in each block's VDDH gave 1.11 mW for
-pap_ls and 1.38 mW for pap_drv, of which about 0.52 mW charges the
-segment and the sampler, and 0.56 mW from VDD. An earlier scratch
-breakdown at tt on the schematic, whose run was lost with a machine
-restart, gave 0.34 mW for the hold, which exceeds the 0.2 mW of W4; its
-two stacks switch at VDDH on every edge.
+The power bench averages both supplies over the 64 TCLK periods (65
+data periods) in which the counter counts a K = 64 window, with the test
+mode on and 1010 at 1 Gb/s, and the counter's routed netlist on
+transistors behind pap_sw on a supply of its own. In the CI run of commit
+0822bd4 (``bash .ci/run`` on a clean clone) it gives 3.341 mW at tt
+against 3 mW: 2.941 mW for the IP (own row power_ip, 2.4 mW) and
+0.399 mW for the counter. Both rows miss and are pending with three
+attempts (doc/attempts/power_*.md). The deck steps at 5 ps, because at
+2 ps the counter's transistors took the run past 10 minutes; the IP's
+share read 2.9414 mW against 2.9413 mW at 2 ps before the counter joined.
+
+A scratch split of the CI power deck of commit 8b5a4e8, with a zero-volt
+source in each block's supply, gave the buffer 0.437 mW, the comparator
+0.115 mW, pap_ls 1.036 mW and pap_drv 1.361 mW at tt. About 0.47 mW of
+pap_drv's share charges the segment, and the rest charges the last
+stage's gates, the mid stage and the hold at VDDH. In pap_ls the
+charging of A and B and the contention against MP1 and MP2 take roughly
+equal shares by a hand estimate. Power attempt 3 shows that trims of the driver, the buffer
+and the divider save 125 uW at most, so the row needs a latch with less
+contention.
 
 D and DB alignment
 ------------------
@@ -465,10 +473,10 @@ corner on one core. It is meant for nominal devices, because under
 mismatch each deck would draw its own devices and the blocks would no
 longer be those of the path deck.
 
-The figures below come from ``signoff sim signoff/papshift.toml model
---corner C --samples 0 --out build/model_runs/C`` at each corner on
-commit c38db44, three corners at a time, nominal devices, pap_ls and
-pap_drv extracted. The model's columns come from the model fed by the
+The figures below come from the model bench in the CI run of commit
+0822bd4 (``bash .ci/run`` on a clean clone), nominal devices, pap_ls and
+pap_drv extracted; ``signoff sim signoff/papshift.toml model --corner C
+--samples 0`` on commit c38db44 gave the same delays. The model's columns come from the model fed by the
 block decks, and the path column from bench/path.sp on the transistors:
 
 ======= ========== ========== ========= ======== ========= ============== =========== =============
@@ -507,15 +515,16 @@ TCLK period DCD        code at the      codes over the phase
 An odd number of nanoseconds takes two phases half a data period apart, so
 a 50 % input reads 32 for most phases whatever its DCD, as review item R10
 expects. With TCLK stopped for 1 ns after the 32nd decision of a K = 64
-window at 50 %, the code reads 46 (tt), 42 (sf_cold), 14 (ss_hot), 36
-(fs_hot) and 54 (ff_hot), up to 22 LSB from OUT's high time with VALID
+window at 50 %, the code reads 48 (tt), 44 (sf_cold), 16 (ss_hot), 38
+(fs_hot) and 56 (ff_hot), up to 24 LSB from OUT's high time with VALID
 high (review item V4). The jitter estimates come to 177 to 447 fs for the
 driver's set edge and 190 to 489 fs for its reset edge, 72 to 161 fs at
 the comparator input and 203 to 514 fs in all, the largest at ss_hot.
 
 ``make alias-run`` runs bench/alias.sp, the test mode with TCLK at 3 ns,
 at tt on transistors (pap_ls and pap_drv extracted, the counter
-co-simulated) and the model bench at tt, on commit c38db44:
+co-simulated) and the model bench at tt, on commit c38db44 and again on
+39f5ce3 with the gated counter, with the same codes:
 
 ===== ============================ ================ ===========
 duty  OUT high time on transistors transistor code  model code
@@ -565,10 +574,11 @@ in doc/design_review.rst (counter clock gating).
 The routed counter leaks 0.9 uA at ff_hot, more than the idle row leaves
 beside the IP, so pap_sw powers it only while EN is high: an sg13_lv
 header 120/0.3 um, whose gate is EN's complement, and 1 pF of cap_cmim on
-its rail VDDC, which supplies the clock edges' charge. With EN low VDDC
-falls towards VSS, the counter's registers lose their state, and CODE and
-VALID read low; TRST_N is low outside the test mode anyway, and the
-counter is reset again as VDDC comes up.
+its rail VDDC. With EN low VDDC decays only through the counter's own
+leakage, over tens of us at tt and ms at ss and -20 C, and the registers
+keep their state meanwhile, so TRST_N must be low before EN rises
+(doc/design_review.rst, P2). With TRST_N low the counter comes up reset
+as VDDC rises, within 1 ns of EN.
 
 ``make flow`` (flow/run.sh) takes rtl/pap_counter.sv at K = 64 through the
 kit's stock OpenROAD-flow-scripts on ihp-sg13g2 (flow/config.mk) into
@@ -633,8 +643,12 @@ the cells' devices are the sg13_lv and antenna models that signoff's
 header loads. bench/gates.sp runs it behind pap_sw with TCLK at
 2.03125 ns, TRST_N released between two rising edges and BIT moving
 0.84 ns after each rising edge through a 64-cycle pattern with 37 ones.
-The power and idle benches carry the same netlist behind pap_sw, fed from
-a supply of their own so that the counter's share prints apart.
+In the CI run of commit 0822bd4 it read CODE 37 with no wrong bit at tt
+and drew 431 uW while counting and 156 nA with the clocks stopped and EN
+high; ``signoff sim signoff/papshift.toml gates --corner ss_hot --samples
+0`` on commit 39f5ce3 also read 37, at 337 uW. The power and idle benches
+carry the same netlist behind pap_sw, fed from a supply of their own so
+that the counter's share prints apart.
 
 bench/counter_gates.sh runs the RTL's bench (tb/pap_counter_tb.sv, its
 DUT without the K parameter under PAP_GATES, and the K = 64 check alone

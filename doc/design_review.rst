@@ -104,7 +104,7 @@ Faults found in the plan
        edge, now by a latch and the sum's clock gate (G1 to G5 below).
      - Counter bench (row counter_bench) moves BIT's change across the
        cycle; the flow's setup and hold rows at the slow and fast corners
-       carry BIT's input delays of 0.864 ns and 0 (@R8FLOW@).
+       carry BIT's input delays of 0.864 ns and 0 (in the CI run of 0822bd4 setup 0 ns, where the BIT latch borrows, and hold 0.275 and 0.116 ns).
    * - R9
      - VALID was a 2 ns pulse and CODE reloaded every window, so an
        asynchronous read near a code edge could return any word.
@@ -131,7 +131,7 @@ Faults found in the plan
      - medium
      - Per-node budget with the counter from its Liberty, 2.6 mW in all.
      - Row power at tt with the routed counter on transistors behind
-       pap_sw (@R11@). It misses, because the counter's clock trees and
+       pap_sw (3.341 mW in the CI run of 0822bd4, 0.399 mW of it the counter). It misses, because the counter's clock trees and
        full-rate registers cost more than its 0.35 mW budget and the IP
        more than its 2.4 mW; pending with three attempts
        (doc/attempts/power_*.md).
@@ -140,7 +140,7 @@ Faults found in the plan
      - low
      - The lv share of idle current is 0.6 uA with the counter at half.
      - Row idle_current at ff_hot with the routed counter behind pap_sw
-       (@R12@). The counter alone leaked 0.89 uA, more than this review
+       (0.328 uA in the CI run of 0822bd4, 0.052 uA of it through pap_sw). The counter alone leaked 0.89 uA, more than this review
        expected, so pap_sw removes its supply while EN is low
        (doc/failures.md).
    * - R13
@@ -236,7 +236,7 @@ cases are from the CI run of commit 057b71c unless a cell names another run.
        routed netlist.
      - Row power with the routed counter on transistors behind pap_sw
        over the 64 counting periods, and own row power_ip for the IP
-       without it (@V5@); both pending with three attempts.
+       without it (3.341 mW and 2.941 mW in the CI run of 0822bd4); both pending with three attempts.
    * - V6
      - At ss_hot the latch nodes do not settle within a bit, so an isolated
        edge of PRBS7 is slower than the 1010 figure.
@@ -244,7 +244,7 @@ cases are from the CI run of commit 057b71c unless a cell names another run.
      - The datasheet gives the worst PRBS7 edge beside the 1010 figure.
      - The whole bench's post-processing (bench/post/whole.py) prints the
        1 Gb/s PRBS7 edges' spread and the latest edge after the mean at
-       every corner (@V6@). The model takes every delay from 1010 and
+       every corner (in the CI run of 0822bd4 the latest edge comes 24.8 ps after the mean at ss_hot, with a spread of 53.7 ps, and 1.8 to 5.8 ps after it elsewhere; the datasheet gives both beside the 1010 delay). The model takes every delay from 1010 and
        does not give the isolated edge.
    * - V7
      - The pending list left out a corner where skew_fall missed.
@@ -313,7 +313,7 @@ was reviewed before the design work.
        at VDDH on every edge.
      - Row power (3 mW) and own row power_ip (2.4 mW), both pending with
        three attempts (doc/attempts/power_*.md); power.ip_mw prints the
-       IP's share without the counter (@W4@).
+       IP's share without the counter (2.941 mW in the CI run of 0822bd4).
    * - W5
      - The mismatch budget counted only the pull-downs.
      - medium
@@ -394,3 +394,64 @@ The reviewers also noted two traps of Icarus 13 for a reset test:
 variable initialised low gives an asynchronous reset no edge. The
 project's benches test each output alone and drive TRST_N low from an
 initial block after time zero.
+
+Counter supply switch
+---------------------
+
+pap_sw was added when the routed counter's leakage took the idle row past
+1 uA, and the change was reviewed from the specification and the changed
+plan alone. The reviewer worked the cases on a stand-in counter of the
+kit's cells (83 cells, 0.42 to 0.52 mA while counting) behind a 40 um
+header, where the design has 120/0.3 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The header supplies the clock edges itself (its 73 ps time constant
+       is far shorter than a period), so VDDC dips to 1.005 V at ss and
+       1.08 V, and a flip-flop and six gates took 12.8 % longer than at
+       the slow Liberty's condition, more than the flow's 5 % derate. A
+       path signed off at zero slack would miss by about 150 ps.
+     - medium
+     - None in the flow. The routed counter's setup paths other than the
+       borrowing BIT latch have 0.59 ns of slack at the slow corner, about
+       30 % of their delay, and the latch borrows 0.38 ns of 0.96 ns.
+     - ``signoff sim signoff/papshift.toml gates --corner ss_hot
+       --samples 0`` on commit 39f5ce3, the routed counter behind pap_sw:
+       CODE 37 with no wrong bit. Row gate_code holds it at tt only in
+       CI, so ss_hot rests on that run.
+   * - P2
+     - VDDC decays only through the counter's leakage (tens of us at tt,
+       ms at ss and -20 C), so with EN pulsed low and TRST_N high the
+       counter keeps its count and the next window reads 4.4 LSB off;
+       CODE and VALID keep stale values meanwhile.
+     - medium
+     - The tester procedure keeps TRST_N low whenever EN is low and
+       raises EN only with TRST_N low (doc/datasheet.md).
+     - The datasheet's procedure; no bench pulses EN with TRST_N high.
+   * - P3
+     - The header's off current was put at 40 nA; the reviewer's 40 um
+       device at L = 0.13 um leaks 147 nA at ff and 85 C.
+     - low
+     - The header is 120/0.3 um, which leaks less per um.
+     - Row idle_current at ff_hot: the counter's supply draws 0.052 uA
+       (``signoff sim signoff/papshift.toml idle --corner ff_hot
+       --samples 0`` on commit 39f5ce3).
+   * - P4
+     - Only the power row loads pap_sw, at tt.
+     - low
+     - As P1.
+     - As P1.
+
+The reviewer also checked that an antenna diode of the kit (sg13g2_antennanp)
+on TCLK, TRST_N or BIT would back-power VDDC while the inputs are high and
+EN is low; the routed netlist has no antenna cell. VDDC reached 90 % within
+0.8 ns of EN at every corner the reviewer ran, and every flip-flop came up
+reset with TRST_N low.

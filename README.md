@@ -50,7 +50,7 @@ EN  ---> (two matched      (hv latch,       (hold set  |
 
 ## Results
 
-The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 8b5a4e8 with an empty HOME, 1108 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml (SIGNOFF OPEN); nothing is signed off while a row is open. Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div and pap_cmp from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. Rows without figures had no bench in that run: the model's bench came later, and doc/design_notes.rst (Python model) gives its figures from `signoff sim` runs, while the counter's flow has none yet. signoff/pending gives the reason for every unmet row.
+The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 0822bd4 with an empty HOME, 1437 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml (SIGNOFF OPEN); nothing is signed off while a row is open. Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div, pap_cmp and pap_sw from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. The power and idle rows carry the counter's routed netlist on transistors; model_dcd and dcd_model come from the Python model against the transistors, and the flow rows from the routed counter in OpenSTA. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. The four planted faults (tests/faults/) were each caught in that run. signoff/pending gives the reason for every unmet row, and doc/datasheet.md gives the figures with their views and the tester procedure.
 
 | row | limit | tt | sf_cold | ss_hot | fs_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -61,21 +61,21 @@ The figures below come from one CI run: `bash .ci/run` on a clean clone of commi
 | dcd | >= -40 and <= 40 ps | -11 to 8.679 (3 sigma) | -20.53 to 15.11 (3 sigma) | -18.64 to 39.73 (3 sigma) | -6.632 to 16.45 (3 sigma) | -1.079 to 15.21 (3 sigma) |
 | code_error (duty=0.4) | >= -2 and <= 2 LSB | -0.4116 | -0.5208 | 0.0009386 | 0.2204 | -0.7911 |
 | code_error (duty=0.5) | >= -2 and <= 2 LSB | 0.06913 | -0.1121 | -1.126 | 0.053 | -0.2151 |
-| power | <= 3 mW | 2.941 |  |  |  |  |
-| idle_current | <= 1 uA |  |  |  |  | 0.281 |
+| power | <= 3 mW | 3.341 |  |  |  |  |
+| idle_current | <= 1 uA |  |  |  |  | 0.3278 |
 | powerup_hold (ramp=100u) | <= 0.1 V | 0.001001 | 0.001635 | 0.0004671 | 0.000255 | 0.0002573 |
 | powerup_hold (ramp=1u) | <= 0.1 V | 0.01066 | 0.01128 | 0.01282 | 0.01014 | 0.01188 |
 | job_tt | <= 0 bits | 0 |  |  |  |  |
 | job | <= 0 bits | 0 | 0 | 0 | 0 | 0 |
-| model_dcd | >= -5 and <= 5 ps |  |  |  |  |  |
+| model_dcd | >= -5 and <= 5 ps | 0.03366 | 0.01417 | -0.6879 | 0.08958 | 0.05171 |
 | counter_bench | <= 0 | 0 |  |  |  |  |
 | counter_reset | <= 0 | 0 |  |  |  |  |
-| clock_period | <= 2.03125 ns |  |  |  |  |  |
-| setup_slack_slow | >= 0 ns |  |  |  |  |  |
-| setup_slack_fast | >= 0 ns |  |  |  |  |  |
-| hold_slack_slow | >= 0 ns |  |  |  |  |  |
-| hold_slack_fast | >= 0 ns |  |  |  |  |  |
-| route_violations | <= 0 |  |  |  |  |  |
+| clock_period | <= 2.03125 ns | 2.031 |  |  |  |  |
+| setup_slack_slow | >= 0 ns | 0 |  |  |  |  |
+| setup_slack_fast | >= 0 ns | 0 |  |  |  |  |
+| hold_slack_slow | >= 0 ns | 0.2747 |  |  |  |  |
+| hold_slack_fast | >= 0 ns | 0.1163 |  |  |  |  |
+| route_violations | <= 0 | 0 |  |  |  |  |
 | ddj_2g (stretch) | <= 25 ps | 253.9 |  |  |  |  |
 | dcd_tt_20 (stretch) | >= -20 and <= 20 ps | -2.431 |  |  |  |  |
 | skew_rise | >= -5 and <= 5 ps | -1.511 | 3.4 | -0.4931 | -6.725 | -5.07 |
@@ -93,22 +93,10 @@ The figures below come from one CI run: `bash .ci/run` on a clean clone of commi
 | rules_space_ls | <= 0 | 0 |  |  |  |  |
 | rules_lub_drv | <= 0 | 0 |  |  |  |  |
 | rules_space_drv | <= 0 | 0 |  |  |  |  |
-
-The two drawn blocks, each alone on its extracted layout, in the same run (DRC clean and LVS matched for both):
-
-| configuration | row | limit | tt | sf_cold | ss_hot | fs_hot | ff_hot |
-|---|---|---|---|---|---|---|---|
-| pap_drv | rise_time | <= 150 ps | 91.06 | 70.48 | 134.0 | 120.6 | 81.28 |
-| pap_ls | latch_skew | >= -10 and <= 10 ps | -8.400 | -5.643 | -27.95 | -14.11 | -7.323 |
-
-What this says:
-
-- The circuit does its job at every corner: PRBS7 at 1 Gb/s arrives with no bit error (job, job_tt), the test-mode code is within 1.2 LSB of OUT's high time at 50 % and 40 % duty, idle current is 0.28 uA at ff_hot, and OUT stays below 13 mV during power-up.
-- DCD holds 40 ps at every corner with mismatch on the extracted latch and driver; ss_hot has the least margin (+39.7 ps).
-- The Python model, composed from one deck a block, gives DCD within 0.69 ps of the whole path at every corner (model_dcd, `signoff sim` runs on commit c38db44), and it shows that a TCLK period of 1 ns or 3 ns reads 32 for a 50 % input with 60 ps of DCD either way.
-- The delay is 832 to 1574 ps against 450 ps. The limits file records both delay rows as out of reach, and doc/design_notes.rst gives the floor's parts and the cost of each choice.
-- The comparator's offset misses 6 mV at three sigma at tt (by 0.01 mV), fs_hot and ff_hot, and the D to DB skew misses 5 ps at fs_hot and ff_hot (and skew_fall at ss_hot). The IP takes 2.94 mW at tt against its own 2.4 mW budget (power_ip), within the 3 mW row, but the counter draws no current in that bench until its routed netlist exists.
-- At ss_hot an input pulse shorter than about 774 ps does not reach OUT (scratch ngspice reruns of the testmode deck of the CI run of 9bcb0b2, with the present sizes scaled into its extracted netlists; doc/failures.md), so the 40 % duty point has about 26 ps of pulse width to spare there and 2 Gb/s data does not pass (ddj_2g). At ss, -20 C and 1.08 V, the comparator decides later than half a TCLK period (doc/design_notes.rst, Crossings).
+| dcd_model | >= -40 and <= 40 ps | -2.397 | -3.831 | 7.073 | 3.714 | 6.132 |
+| gate_code | <= 0 | 0 |  |  |  |  |
+| gate_bench | <= 0 | 0 |  |  |  |  |
+| gate_reset | <= 0 | 0 |  |  |  |  |
 
 ## Tools
 
