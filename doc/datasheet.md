@@ -53,7 +53,7 @@ EN ---> pap_sw --VDDC--+               BIT
 | VDD | 1.08 to 1.32 V |
 | VDDH | 2.25 to 2.75 V |
 | temperature | -20 to 85 C |
-| data rate | 1 Gb/s NRZ; pulses shorter than about 774 ps do not reach OUT at ss_hot |
+| data rate | 1 Gb/s NRZ; pulses shorter than about 774 ps do not reach OUT at ss_hot (scratch reruns of the CI testmode deck of commit 9bcb0b2, doc/failures.md) |
 | load | 150 fF segment plus the on-chip sampler |
 
 The corners are tt (1.2 V, 2.5 V, 25 C), sf_cold (1.08 V, 2.75 V, -20 C), ss_hot (1.08 V, 2.25 V, 85 C), fs_hot (1.32 V, 2.25 V, 85 C) and ff_hot (1.32 V, 2.75 V, 85 C), with the kit's resistor, capacitor and bipolar corners as signoff/papshift.limits.toml gives them.
@@ -175,7 +175,7 @@ The code follows OUT's high time within 1.13 LSB at every corner (row code_error
 ### Tester procedure
 
 1. Power up with EN and TRST_N low and TCLK stopped. VDDH may come first: with VDD absent OUT stays below 0.1 V on a 1 us or 100 us ramp of VDDH to 2.75 V. Then bring up VDD, and apply VREF = VDDH/16.
-2. Raise EN with TRST_N low. OUT follows DIN about 6 ns later (the reset detector releases at ss_hot after 5.2 ns), and the counter's supply comes up within 1 ns while TRST_N holds it in reset. Wait 10 ns. TRST_N must be low whenever EN is low: the counter's rail decays only through its own leakage, so it keeps a stale count for tens of us or more after EN falls.
+2. Raise EN with TRST_N low. OUT follows DIN about 6 ns later (the reset detector releases at ss_hot after 5.2 ns, in a scratch rerun of the CI path deck of commit ac0c47f), and the counter's supply comes up within 1 ns while TRST_N holds it in reset (the switch review's runs on a stand-in counter, doc/design_review.rst, P1 to P4). Wait 10 ns. TRST_N must be low whenever EN is low: the counter's rail decays only through its own leakage, so it keeps a stale count for tens of us or more after EN falls (the same review's runs).
 3. Apply the 50 % input (a 2 ns square wave at DIN) and start TCLK at 2.03125 ns, with a high time of at least 1.0 ns.
 4. Raise TRST_N. Keep TCLK running without a pause until VALID rises, which is on the 66th rising edge of TCLK after TRST_N rises (134 ns). A pause of TCLK inside the window gives a wrong code with VALID high.
 5. Read CODE. It is static until TRST_N falls, so the tester may read it at any speed, and TCLK may stop.
@@ -199,7 +199,7 @@ From EN to the first valid code takes about 150 ns, and both points about 300 ns
 
 ## Power
 
-With the test mode on, 1010 at 1 Gb/s and the counter counting a K = 64 window on its routed transistors behind pap_sw, the IP takes 3.341 mW at tt against the specification's 3 mW: 0.559 mW from VDD and 2.383 mW from VDDH for the analog blocks, and 0.399 mW for the counter (CI run above). The row is unmet and pending with three attempts (doc/attempts/power_*.md). A split of the power deck by block at tt (a scratch rerun of the CI power deck of commit 8b5a4e8, before the counter joined) gave the buffer 0.437 mW, the comparator 0.115 mW, pap_ls 1.036 mW and pap_drv 1.361 mW, of which about 0.47 mW charges the segment.
+With the test mode on, 1010 at 1 Gb/s and the counter counting a K = 64 window on its routed transistors behind pap_sw, the IP takes 3.341 mW at tt against the specification's 3 mW: 0.559 mW from VDD and 2.383 mW from VDDH for the analog blocks, and 0.399 mW for the counter (CI run above). The row is unmet and pending with three attempts (doc/attempts/power_*.md). A split of the power deck by block at tt (a scratch rerun of the CI power deck of commit 8b5a4e8, before the counter joined) gave the buffer 0.437 mW, the comparator 0.115 mW, pap_ls 1.036 mW and pap_drv 1.361 mW, of which about 0.47 mW charges the segment by C V squared f.
 
 With EN low and the clocks stopped, the IP draws 0.328 uA at ff_hot from both supplies (limit 1 uA): 0.273 uA from VDD, 0.002 uA from VDDH and 0.052 uA through the counter's supply switch, which EN holds off.
 
