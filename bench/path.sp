@@ -83,4 +83,8 @@ CSEG out 0 150f
 .meas tran part_pulldown_ps param='p_pulldown*1e12'
 .meas tran part_latch_ps param='p_latch*1e12'
 .meas tran part_drv_ps param='p_drv*1e12'
+* SUPPLIES OVER TWO DATA PERIODS
+.meas tran i_vdd avg i(VDDS) from=10n to=14n
+.meas tran i_vddh avg i(VDDHS) from=10n to=14n
+.meas tran supply_mw param='-(i_vdd*vdd+i_vddh*vddh)*1e3'
 .end
