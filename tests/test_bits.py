@@ -86,16 +86,19 @@ def test_one_flipped_bit(tmp_path):
     assert figures(result)["bit_errors"] == 1
 
 
-def test_stuck_low_and_high(tmp_path):
-    low = write(tmp_path / "low.dat", waveform([0] * len(BITS), 0.3e-9))
-    assert figures(run_post(low))["bit_errors"] == sum(BITS)
+def test_stuck_low_fails_and_stuck_high_counts(tmp_path):
+    low = run_post(write(tmp_path / "low.dat", waveform([0] * len(BITS), 0.3e-9)))
+    assert low.returncode != 0 and "bit_errors" not in low.stdout
+    assert "never crosses" in low.stderr
     high = write(tmp_path / "high.dat", waveform([1] * len(BITS), 0.3e-9))
     assert figures(run_post(high))["bit_errors"] == len(BITS) - sum(BITS)
 
 
 def test_inverted_and_late_by_a_bit(tmp_path):
     inverted = write(tmp_path / "inverted.dat", waveform([1 - bit for bit in BITS], 0.3e-9))
-    assert figures(run_post(inverted))["bit_errors"] == len(BITS)
+    assert figures(run_post(inverted, str(VDDH), "--latency-ps", "300"))["bit_errors"] == len(BITS)
+    # in-order pairing reads an inverted OUT as a shifted one, which still loses a third of the bits
+    assert figures(run_post(inverted))["bit_errors"] > len(BITS) // 3
     late = write(tmp_path / "late.dat", waveform(BITS, 1.3e-9))
     assert figures(run_post(late, str(VDDH), "--latency-ps", "250"))["bit_errors"] > 30
     found = figures(run_post(late))
@@ -129,6 +132,41 @@ def test_second_vector_is_ignored(tmp_path):
 def test_latency_option(tmp_path):
     data = write(tmp_path / "whole.dat", waveform(BITS, 0.3e-9))
     assert figures(run_post(data, str(VDDH), "--latency-ps", "-300"))["bit_errors"] > 30
+
+
+# PATHS LATER THAN A BIT
+
+def sidecar(path, bits):
+    path.write_text(json.dumps({"t0": T0, "period": PERIOD, "bits": "".join(map(str, bits))}))
+    return path
+
+
+@pytest.mark.parametrize("delay", [1.7e-9, 2.4e-9])
+def test_latency_over_a_bit(tmp_path, delay):
+    found = figures(run_post(write(tmp_path / "whole.dat", waveform(BITS, delay))))
+    assert found["bit_errors"] == 0
+    assert abs(found["latency_ps"] - delay * 1e12) < 1
+
+
+def test_one_bit_runs_in_the_majority(tmp_path):
+    """Most edges start a one-bit run, where pairing with the latest edge gave the next one."""
+    bits = [0] + [1, 0] * 20 + [1, 1, 0, 0, 1, 1, 1, 0] + [1, 0] * 10 + [0, 0]
+    previous = [0] + bits[:-1]
+    starts = [index for index in range(len(bits)) if bits[index] != previous[index]]
+    single = sum(1 for index in starts if index + 1 < len(bits) and bits[index + 1] != bits[index])
+    assert single > len(starts) / 2
+    stim = sidecar(tmp_path / "stim.json", bits)
+    found = figures(run_post(write(tmp_path / "whole.dat", waveform(bits, 1.2e-9)), str(VDDH), "--stim", str(stim)))
+    assert found["bit_errors"] == 0 and abs(found["latency_ps"] - 1200) < 1
+    late = figures(run_post(write(tmp_path / "late.dat", waveform(bits, 1.2e-9)), str(VDDH),
+                            "--stim", str(stim), "--latency-ps", "200"))
+    assert late["bit_errors"] > len(bits) // 3
+
+
+def test_no_crossing_fails(tmp_path):
+    flat = np.array([[0.0, 0.0], [T0 + (len(BITS) + 3) * PERIOD, 0.0]])
+    result = run_post(write(tmp_path / "flat.dat", flat))
+    assert result.returncode != 0 and "bit_errors" not in result.stdout
 
 
 # BAD INPUTS

@@ -95,24 +95,25 @@ def crossings(time, out, level):
 
 
 def eye_latency(time, out, t0, period, bits, vddh):
-    """Median delay from a source edge to the next vddh/2 crossing of OUT.
+    """Median delay from each source edge to OUT's vddh/2 crossing of the same order.
 
-    Each crossing after t0 - period/2 is paired with the latest source edge at
-    or before it. Sampling at mid-bit plus this delay puts every sample in the
+    OUT and the source both start low, so the n-th crossing after
+    t0 - period/2 belongs to the n-th source edge, however many bits the path
+    lags by. Sampling at mid-bit plus this delay puts every sample in the
     centre of OUT's own bit, as a bit-error tester aligned to the eye would.
-    A path that lags by a bit or more is paired with the wrong edges and
-    reads as errors. With no crossing the delay is 0, where any delay gives
-    the same count.
+    A lost or extra edge shifts the later pairs, which can only move the
+    sampling point off the eye and add errors.
     """
     previous = np.concatenate(([0], bits[:-1]))
     edges = t0 + np.nonzero(bits != previous)[0] * period
+    if len(edges) == 0:
+        raise PostError("the source has no edge")
     times = crossings(time, out, vddh / 2)
     times = times[times > t0 - period / 2]
-    if len(times) == 0 or len(edges) == 0:
-        return 0.0
-    index = np.searchsorted(edges, times, side="right") - 1
-    delay = times[index >= 0] - edges[index[index >= 0]]
-    return float(np.median(delay)) if len(delay) else 0.0
+    if len(times) == 0:
+        raise PostError("OUT never crosses vddh/2 after the idle lead-in")
+    count = min(len(times), len(edges))
+    return float(np.median(times[:count] - edges[:count]))
 
 
 def count_errors(time, out, t0, period, bits, vddh, latency):
