@@ -1,48 +1,44 @@
 .subckt pap_buf DIN EN D DB VDD VSS
 
-* EN COMPLEMENT
-XENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+* SHARED NAND2
+* One NAND feeds both paths, so its delay and process skew are common to D and DB.
+* EN low holds NX high, so D is low and DB high.
+XNA1 NX DIN NS VSS sg13_lv_nmos w=10.75u l=0.13u   ; NX falls in about 40 ps at tt
+XNA2 NS EN VSS VSS sg13_lv_nmos w=10.75u l=0.13u
+XPA1 NX DIN VDD VDD sg13_lv_pmos w=10.9u l=0.13u    ; N to P ratio centres the path's DCD over the corners
+XPA2 NX EN VDD VDD sg13_lv_pmos w=10.9u l=0.13u
 
 * D PATH
-* gate, NAND2, gate, inverter: two NMOS-type and two PMOS-type edges each way, as in the DB path
-XTN1 DI1 VDD DIN VSS sg13_lv_nmos w=3u l=0.13u     ; stands in for the DB path's first inverter
-XTP1 DI1 VSS DIN VDD sg13_lv_pmos w=6u l=0.13u
-XNA1 NX DI1 NS VSS sg13_lv_nmos w=8u l=0.13u       ; stack twice the NOR's NMOS, so NX falls like NY
-XNA2 NS EN VSS VSS sg13_lv_nmos w=8u l=0.13u
-XPA1 NX DI1 VDD VDD sg13_lv_pmos w=8u l=0.13u      ; half the NOR's stacked PMOS, so both gates load DIN alike
-XPA2 NX EN VDD VDD sg13_lv_pmos w=8u l=0.13u
-XTN DT VDD NX VSS sg13_lv_nmos w=8u l=0.13u        ; same as the DB path's gate, so both final inverters see one source
-XTP DT VSS NX VDD sg13_lv_pmos w=16u l=0.13u
-XND D DT VSS VSS sg13_lv_nmos w=12.25u l=0.13u     ; N to P ratio sets the turn-on against the turn-off edge
-XPD D DT VDD VDD sg13_lv_pmos w=14.5u l=0.13u      ; MN1 gate and kick capacitor CB
+* The gate passes NX's fall on its NMOS and its rise on its PMOS, so each edge of D
+* crosses as many NMOS-type and PMOS-type stages as the matching edge of DB.
+XTN DT VDD NX VSS sg13_lv_nmos w=2.2u l=0.13u       ; sets skew_rise
+XTP DT VSS NX VDD sg13_lv_pmos w=5.2u l=0.13u       ; sets skew_fall
+XND D DT VSS VSS sg13_lv_nmos w=8u l=0.13u
+XPD D DT VDD VDD sg13_lv_pmos w=12u l=0.13u         ; MN1 gate and CB
 
 * DB PATH
-XI1N DI DIN VSS VSS sg13_lv_nmos w=4u l=0.13u
-XI1P DI DIN VDD VDD sg13_lv_pmos w=8u l=0.13u
-XNO1 NY DI VSS VSS sg13_lv_nmos w=4u l=0.13u
-XNO2 NY ENB VSS VSS sg13_lv_nmos w=4u l=0.13u
-XPO1 NY DI PS VDD sg13_lv_pmos w=16u l=0.13u
-XPO2 PS ENB VDD VDD sg13_lv_pmos w=16u l=0.13u
-XTNB NYT VDD NY VSS sg13_lv_nmos w=8u l=0.13u
-XTPB NYT VSS NY VDD sg13_lv_pmos w=16u l=0.13u
-XNDB DB NYT VSS VSS sg13_lv_nmos w=12.25u l=0.13u
-XPDB DB NYT VDD VDD sg13_lv_pmos w=14.5u l=0.13u   ; MN2 gate and kick capacitor CA
+XI2N NY NX VSS VSS sg13_lv_nmos w=3u l=0.13u        ; matched to the gate at every corner
+XI2P NY NX VDD VDD sg13_lv_pmos w=5u l=0.13u
+XNDB DB NY VSS VSS sg13_lv_nmos w=8u l=0.13u
+XPDB DB NY VDD VDD sg13_lv_pmos w=12u l=0.13u       ; MN2 gate and CA
+
+* DT TO NY ALIGNMENT
+* The gate leaves DT with slow tails; a weak pair lends it NY's edge so both final inverters see alike inputs.
+XNKI1 DT NY VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; a fifth of the gate, shapes the tail only
+XPKI1 DT NY VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNKI2 NY DT VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPKI2 NY DT VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * D TO DB ALIGNMENT
-* weak cross-coupled inverters pull the earlier edge toward the later one
-XNK1 D DB VSS VSS sg13_lv_nmos w=2u l=0.13u        ; a sixth of the final inverters, so it never holds an edge
-XPK1 D DB VDD VDD sg13_lv_pmos w=4u l=0.13u
-XNK2 DB D VSS VSS sg13_lv_nmos w=2u l=0.13u
-XPK2 DB D VDD VDD sg13_lv_pmos w=4u l=0.13u
+XNK1 D DB VSS VSS sg13_lv_nmos w=1u l=0.13u         ; an eighth of the final inverters, never holds an edge
+XPK1 D DB VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNK2 DB D VSS VSS sg13_lv_nmos w=1u l=0.13u
+XPK2 DB D VDD VDD sg13_lv_pmos w=2u l=0.13u
 
 * ESTIMATED WIRE LOAD
-CWDI1 DI1 VSS 1f
-CWDI DI VSS 1f
 CWNX NX VSS 1f
 CWDT DT VSS 1f
 CWNY NY VSS 1f
-CWNYT NYT VSS 1f
-CWD D VSS 3f                                       ; route to the hv latch
+CWD D VSS 3f                                        ; route to the hv latch
 CWDB DB VSS 3f
 .ends pap_buf
