@@ -83,21 +83,19 @@ clean:
 	rm -rf build
 
 # TRANSFER SWEEP
-# OUT's high time against DIN's at every corner, and the spread of dice at the tester's two points,
-# into build/transfer/sweep.md and doc/transfer.png
+# OUT's high time against DIN's at every corner, and the spread of dice at the tester's 40 % point
+# against the DCD of the same mismatch samples in a finished signoff run (RUN), into build/transfer/sweep.md
 TRANSFER_HIGHS := 400p,500p,600p,700p,800p,900p,1000p,1100p
-TRANSFER_POINTS := 800p,1000p
-TRANSFER_SEED := 11
 ALL_CORNERS := tt,sf_cold,ss_hot,fs_hot,ff_hot
 
 transfer: deps layout
+	@test -d $(RUN)/spec/path || { echo "transfer: no path runs in $(RUN); run make signoff first" >&2; exit 1; }
 	mkdir -p build/transfer
 	$(SIGNOFF) sim $(CONFIG) transfer --corner $(ALL_CORNERS) --samples 0 --at high=$(TRANSFER_HIGHS) -j $(JOBS) --out build/transfer/nominal > build/transfer/nominal.log 2>&1 \
 		|| { cat build/transfer/nominal.log; exit 1; }
-	$(SIGNOFF) sim $(CONFIG) transfer --corner $(ALL_CORNERS) --samples 16 --seed $(TRANSFER_SEED) --at high=$(TRANSFER_POINTS) -j $(JOBS) --out build/transfer/points > build/transfer/points.log 2>&1 \
+	@# the same default seed as the dcd row, so each sample meets its own DCD run
+	$(SIGNOFF) sim $(CONFIG) transfer --corner $(ALL_CORNERS) --samples 16 --at high=800p -j $(JOBS) --out build/transfer/points > build/transfer/points.log 2>&1 \
 		|| { cat build/transfer/points.log; exit 1; }
-	@# the path bench always misses the delay rows, so its status is left to the sweep script, which fails on any missing sample
-	-$(SIGNOFF) sim $(CONFIG) path --corner $(ALL_CORNERS) --samples 16 --seed $(TRANSFER_SEED) -j $(JOBS) --out build/transfer/dcd > build/transfer/dcd.log 2>&1
 	@$(PYTHON) -c "import numpy, matplotlib" 2> /dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib
-	$(PYTHON) tools/transfer_sweep.py build/transfer/nominal build/transfer/points build/transfer/dcd --plot doc/transfer.png > build/transfer/sweep.md
+	$(PYTHON) tools/transfer_sweep.py build/transfer/nominal build/transfer/points $(RUN) --plot doc/transfer.png > build/transfer/sweep.md
 	cat build/transfer/sweep.md

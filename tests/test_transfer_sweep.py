@@ -64,6 +64,7 @@ def test_report_takes_the_widest_corner_in_both_orders(tmp_path):
                 log(folder / "nominal", "transfer", f"{corner}_high_{high}p", in_ps=high, out_ps=high - 20)
         text = sweep.report(folder / "nominal", folder / "points", folder / "dcd")
         assert "| 800 | 20 to 28 |" in text, text
+        assert "| 1000 | 29 to 35 |" in text, text
 
 
 def test_curve_sorted_by_input(tmp_path):

@@ -143,6 +143,9 @@ def report(nominal, transfer_folder, path_folder):
         windows.setdefault(high, []).append((low, top))
         lines.append(f"| {high:.0f} | {corner} | {offset:.1f} | {slope:.2f} | {rms:.1f} | {lowest:.0f} to {highest:.0f} | {low} to {top} |")
 
+    # the 50 % point reads OUT's high time of 1000 ps plus DCD, which the dcd row bounds
+    windows.setdefault(1000.0, []).append(window(1000 - DCD_LIMIT_PS, 1000 + DCD_LIMIT_PS))
+
     lines.append("")
     lines.append("| test point (ps) | accept window (codes) |")
     lines.append("|---|---|")
