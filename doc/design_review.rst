@@ -455,3 +455,123 @@ on TCLK, TRST_N or BIT would back-power VDDC while the inputs are high and
 EN is low; the routed netlist has no antenna cell. VDDC reached 90 % within
 0.8 ns of EN at every corner the reviewer ran, and every flip-flop came up
 reset with TRST_N low.
+
+Review of the drawn core
+------------------------
+
+The drawn core (commit 2e60160) was read again with pap_ls and pap_drv
+extracted, from its netlists, benches and records and a clean-clone CI
+run. Figures in the failing cases are from that reading. Figures in the
+other columns are from the CI run of commit CIRUN unless a cell names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The kick nets against its own direction at every corner (B -49 to
+       -181 mV, A -21 to -168 mV), because the 40 um pull-downs' gate-drain
+       coupling outweighs CA and CB (16 fF), so the latch flips by
+       contention.
+     - high
+     - None kept. Larger capacitors, lighter latches and a middle latch
+       with the buffer retuned all turned both kicks positive at every
+       corner, but each took the dcd row past 40 ps at ss_hot with 16
+       samples (doc/attempts/kick_*.md).
+     - Rows kick_b and kick_a at every corner, pending with three
+       attempts: KICKFIG.
+   * - X2
+     - Power 3.341 mW at tt against 3 mW; the IP takes 2.941 mW.
+     - high
+     - The three-stage buffer takes 0.14 mW less (0.282 against 0.422 mW
+       from VDD in the path bench at tt, commit 2fcaba9). The lighter
+       latches that would close the row miss the dcd row
+       (doc/attempts/power_4_three_stage_buffer.md).
+     - Rows power and power_ip at tt, pending: POWERFIG.
+   * - X3
+     - Delay 996 ps at tt against the first cut's floor of 534 ps; an
+       800 ps pulse reaches OUT at ss_hot as 657 ps.
+     - medium-high
+     - The buffer went from four stages to three. A hold on the last
+       stage's gate saved two hv stages but lost the 40 % pulse at ss_hot
+       and was not kept (doc/attempts/delay_4_three_stage_buffer.md).
+     - Rows delay_rise and delay_fall, out of reach: DELAYFIG. Row
+       pulse_loss (500 ps isolated pulse) at every corner: PULSEFIG.
+   * - X4
+     - At ss_hot the 40 % point sits on the steep part of the pulse-loss
+       curve, so the datasheet's claim that both windows pass every die
+       that meets the dcd row was false there.
+     - medium-high
+     - ``make transfer`` sweeps OUT's high time against DIN's at every
+       corner and fits the 40 % point's spread against the DCD of the
+       same 16 samples; the datasheet takes the second test point and
+       both windows from it.
+     - TRANSFERFIG
+   * - X5
+     - bench/post/bits.py paired each OUT crossing with the latest source
+       edge, so a path later than one bit read right only by a majority
+       of two crossings, and a record with no crossing read a latency of
+       zero.
+     - medium
+     - Crossings pair with source edges in order after the idle lead-in,
+       and a record with no crossing fails.
+     - tests/test_bits.py: latencies of 1.7 and 2.4 bits, a pattern of
+       mostly one-bit runs, and a flat record. Rows job_tt and job.
+   * - X6
+     - DCD at ss_hot was 39.73 ps at three sigma of 16 samples, and other
+       seeds gave more.
+     - medium
+     - XHN2 from 3.0 to 3.2 um re-centres the extracted path at ss_hot
+       (doc/failures.md). No change reached 30 ps at every corner with a
+       kick in its own direction.
+     - Row dcd at every corner with 16 samples: DCDFIG.
+
+Buffer and driver change
+------------------------
+
+The three-stage buffer and a driver whose hold node drives the last stage
+were reviewed from the specification and the changed plan alone, by hand
+and with the reviewer's own small decks on the kit's models. The driver
+form was not kept (doc/attempts/delay_4_three_stage_buffer.md), so its
+finding stands as a reason against it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The set is launched by D rising and the reset by DB rising, and
+       these cross the shared NAND2 by different devices (two NMOS-type
+       and one PMOS-type stage against one and two). In the reviewer's
+       sizing the launch skew ran from -18.6 ps (sf_cold) to +5.3 ps
+       (fs_hot) against 5 ps allotted.
+     - medium
+     - The NAND2's N to P ratio and XHN2 centre the whole path's DCD over
+       the corners, since the buffer's term has the opposite sign to the
+       latch's at sf_cold. The skew rows hold D against DB for one DIN
+       edge, which is what the latch halves see.
+     - Row dcd at every corner with mismatch; rows skew_rise and
+       skew_fall at every corner: SKEWFIG.
+   * - B2
+     - In the driver that was not kept, the set pad tracks the reset's
+       extra NMOS stage, but its PMOS stage drives OUT while the reset's
+       drives only YB, so the driver's term spread 19 ps over the corners.
+     - medium
+     - The form was not kept.
+     - None needed.
+
+The reviewer found sound: EN low and EN's edges with DIN high or low, the
+power-up ramps with VDD absent (at most 7.1 mV on OUT in the reviewer's
+model), both intermediate states of the latch, no static crowbar, and the
+transmission gate's split of its edges between its NMOS and PMOS.

@@ -25,7 +25,7 @@ EN  ---> (two matched      (hv latch,       (hold set  |
 
 | block | file | devices | function |
 |---|---|---|---|
-| pap_buf | ip/pap_buf.sp | sg13_lv | two paths of equal composition: D through a gate, a NAND2 with EN, a gate and an inverter; DB through an inverter, a NOR2 with EN's complement, a gate and an inverter; a weak cross-coupled pair between D and DB. With EN low, D is low and DB high |
+| pap_buf | ip/pap_buf.sp | sg13_lv | one NAND2 of DIN and EN shared by two paths of three stages: a transmission gate and an inverter to D, two inverters to DB; weak pairs between the final inverters' inputs and between D and DB. With EN low, D is low and DB high |
 | pap_ls | ip/pap_ls.sp, layout/pap_ls.py | sg13_hv, cap_cmim | cross-coupled latch with core-driven pull-downs, kick capacitors CA (DB to A) and CB (D to B), reset detector that forces B low and A high when EN is low or VDD is absent |
 | pap_drv | ip/pap_drv.sp, layout/pap_drv.py | sg13_hv | a hold (C-element on A and B's complement) that sets OUT when B rises, resets it when A rises and keeps it in between, reset by X; a mid stage and the last stage |
 | pap_div | ip/pap_div.sp | rppd, cap_cmim | compensated divider, SNS = OUT/8 |

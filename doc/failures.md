@@ -248,3 +248,23 @@ Each failure met while building papshift, with its cause and its fix, and the ru
 - Seen: with BIT taken by a falling-edge flip-flop straight into the sum's clock gates, the flow's slow-corner timing (`bash flow/run.sh` in a scratch copy) gave -106 ps of setup slack from that flip-flop to a clock gate's enable.
 - Cause: the flow balanced the flip-flop's clock against the registers behind the clock gates with three delay buffers, so the flip-flop launched 0.47 ns later than the gates took their enable, on a half-cycle path.
 - Fix: BIT is held by a latch transparent while TCLK is high. Its D arrives while it is open, so the half cycle is borrowed and no delay buffer is in the way: the latch borrows 0.38 ns of its 0.96 ns at the slow corner, and the next setup path has 0.59 ns of slack.
+
+## Whole bench paired OUT's edges with the wrong source edges
+- Seen: in the review of the drawn core, the path's latency exceeded one bit at tt, sf_cold, ss_hot and fs_hot (1086 to 1697 ps), and 32 of 66 crossings paired with the edge after their own. On CI's own ss_hot waveform the short group's latency gave 66 errors of 135, and a record with no crossing read a latency of zero.
+- Cause: bench/post/bits.py paired each crossing with the latest source edge before it, which is right only for a path faster than one bit.
+- Fix: the n-th crossing after the idle lead-in pairs with the n-th source edge, and a record with no crossing fails (tests/test_bits.py has a latency of 1.7 and 2.4 bits, a pattern of mostly one-bit runs and a flat record).
+
+## A hold on the last stage's gate lost the test mode's 40 % pulse
+- Seen: with YB, the hold node, driving the last stage directly, an 800 ps pulse never set OUT at ss_hot (`signoff sim signoff/papshift.toml pulse --corner ss_hot --at width=800p --samples 0 --schematic` on commit 4072670 with that driver), where the landed hold lost 116 ps of it.
+- Cause: YB carries the last stage's 96 fF of gate, and at ss_hot B rose only to 1.7 V for 320 ps, so the set stack stalled YB at 1.1 to 1.2 V.
+- Fix: none kept. The driver keeps its light hold node and the mid stage (doc/attempts/delay_4_three_stage_buffer.md).
+
+## A kick in its own direction widened DCD at ss_hot
+- Seen: every latch whose kick was positive at all five corners missed the dcd row at ss_hot with 16 samples on the schematic, for example -32.0 to 63.2 ps with MN 36 um, MP 7.3/0.62 um and 50 fF capacitors (doc/attempts/kick_*.md).
+- Cause: the capacitors must outweigh the pull-downs' channel charge at 1.32 V, and the heavier node leaves the flip at ss_hot to the loads' current, whose mismatch moved DCD by about 10 ps for each percent of MP's current.
+- Fix: none kept. The latch keeps its 16 fF capacitors and the kick rows stay pending with three attempts.
+
+## Centring on the schematic left DCD at ss_hot off centre once extracted
+- Seen: with the three-stage buffer, the dcd row at ss_hot read -17.6 to 43.5 ps on the extracted pap_ls and pap_drv (`signoff sim signoff/papshift.toml path --corner ss_hot --samples 16` on commit 6923136), where the schematic had put ss_hot 9 ps lower.
+- Cause: the buffer was centred on the schematic, and the extracted hold and latch nodes slow the set more than the reset at ss_hot.
+- Fix: XHN2 from 3.0 to 3.2 um, which moves DCD by about -9 ps at ss_hot and -4 to -7 ps at the other corners (schematic runs of the path bench).
