@@ -147,18 +147,26 @@ MP2, so the two edges followed different device ratios. In the present
 design both edges of OUT are the same kind of event, a rising latch node,
 so the ratio that moves one moves the other alike.
 
-- pap_buf has two paths of equal composition (V8). D passes a gate, a
-  NAND2 with EN, a gate and an inverter; DB passes an inverter, a NOR2
-  with EN's complement, a gate and an inverter. Each edge crosses two
-  NMOS-type and two PMOS-type stages, and with EN low D is low and DB
-  high (W2).
+- pap_buf takes DIN and EN into one NAND2 that feeds both paths, so its
+  delay and process skew are common to D and DB. D then passes a
+  transmission gate and an inverter, DB two inverters, and the two final
+  inverters are identical. The gate passes a falling edge on its NMOS and
+  a rising one on its PMOS, so each edge of D crosses as many NMOS-type
+  and PMOS-type stages as the matching edge of DB (V8). A weak pair
+  between the final inverters' inputs gives the gate's slow tails the
+  inverter's edge, and a second weak pair joins D and DB. With EN low, D
+  is low and DB high (W2). The buffer had four stages a path before, and
+  the three-stage form is 54 ps faster at tt and 87 ps at ss_hot and takes
+  0.14 mW less (doc/attempts/delay_4_three_stage_buffer.md).
 - pap_ls keeps the plan's latch, kick capacitors and reset. MN1 and MN2
   are 40 um, MP1 and MP2 8.1/0.62 um (5 um2 of gate, W/L 13, W5), and
   CA and CB 16 fF.
 - pap_drv sets OUT when B rises and resets it when A rises. The hold is a
   C-element on A and on B's complement, so it holds while both latch
   nodes are low and while both are high (W1), and X pulls its node low
-  directly, so OUT is low from the start of a VDDH ramp (W3). A mid stage
+  directly, so OUT is low from the start of a VDDH ramp (W3). The reset
+  stack's lower NMOS (XHN2, 3.2 um) slows the reset by the set's extra
+  inverter and centres DCD over the corners. A mid stage
   (5.6 um of NMOS, 9.6 um of PMOS) and the last stage (15 um of NMOS,
   34 um of PMOS) follow. B drives an
   inverter with the same gate area as the hold's A inputs, so A and B
@@ -166,16 +174,17 @@ so the ratio that moves one moves the other alike.
 
 Each of these choices costs more than 50 ps of delay, for the reasons
 below. The parts of the present design come from the final CI run
-(``bash .ci/run`` on a clean clone of commit 8b5a4e8), pap_ls and pap_drv extracted, nominal devices:
+(``bash .ci/run`` on a clean clone of commit 9709f52), pap_ls and pap_drv
+extracted, nominal devices:
 
 ======= =========== ============== ========== =========== =============== ===============
 corner  buffer (ps) pull-down (ps) latch (ps) driver (ps) rise delay (ps) fall delay (ps)
 ======= =========== ============== ========== =========== =============== ===============
-tt      199.7       99.7           276.6      420.1       996.0           993.6
-sf_cold 244.6       197.3          284.0      338.9       1064.8          1061.0
-ss_hot  317.5       195.4          438.6      614.5       1566.0          1573.8
-fs_hot  174.6       69.3           345.9      544.6       1134.4          1138.0
-ff_hot  141.5       71.0           242.8      376.7       832.0           838.0
+tt      146.5       105.7          281.0      420.7       953.9           946.7
+sf_cold 179.9       204.8          284.6      339.5       1008.9          998.0
+ss_hot  230.9       203.4          443.3      615.2       1492.9          1498.0
+fs_hot  131.6       74.0           354.4      545.2       1105.3          1097.5
+ff_hot  108.5       75.1           247.0      377.2       807.9           801.5
 ======= =========== ============== ========== =========== =============== ===============
 
 Against the second cut:
@@ -192,37 +201,37 @@ Against the second cut:
   MP's W/L: at W/L 15 the power row read 3.047 mW (CI run of 9bcb0b2), at
   W/L 10.5 a 40 % duty input no longer reached OUT at ss_hot (CI run of
   3eb6c89; doc/failures.md). W/L 13 with a lighter mid stage meets both.
-- The buffer part went from 111 ps to 200 ps at tt: the D path
-  gained its first gate so that both paths have four stages, which the
-  skew and edge rows need (V8).
+- The buffer part went from 111 ps to 147 ps at tt: both paths now have
+  three stages after one shared NAND2, which the skew and edge rows need
+  (V8). The four-stage buffer before it took 200 ps.
 
 DCD with mismatch
 -----------------
 
 The dcd row is judged at mean minus and plus three sigma of 16
 fixed-seed mismatch samples, with pap_ls and pap_drv extracted, in the
-final CI run (``bash .ci/run`` on a clean clone of commit 8b5a4e8):
+final CI run (``bash .ci/run`` on a clean clone of commit 9709f52):
 
 ======= ============ ======= ========= ========== =====================
 corner  nominal (ps) samples mean (ps) sigma (ps) mean -/+ 3 sigma (ps)
 ======= ============ ======= ========= ========== =====================
-tt      -2.4         16      -1.2      3.3        -11.0 to 8.7
-sf_cold -3.8         16      -2.7      5.9        -20.5 to 15.1
-ss_hot  7.8          16      10.5      9.7        -18.6 to 39.7
-fs_hot  3.6          16      4.9       3.8        -6.6 to 16.4
-ff_hot  6.1          16      7.1       2.7        -1.1 to 15.2
+tt      -7.2         16      -7.7      4.8        -22.1 to 6.7
+sf_cold -10.8        16      -11.5     7.7        -34.5 to 11.5
+ss_hot  5.1          16      3.6       11.0       -29.5 to 36.7
+fs_hot  -7.7         16      -8.7      5.1        -24.1 to 6.7
+ff_hot  -6.3         16      -6.7      4.1        -19.1 to 5.8
 ======= ============ ======= ========= ========== =====================
 
 The row holds at every corner. The nominal spread over the five corners
-is 11.6 ps (-3.8 ps at sf_cold to +7.8 ps at ss_hot), against 88 ps on
-the second cut. ss_hot has the least margin, +39.7 ps against 40 ps: the
-whole path takes about 1.6 ns there and every stage turns slowly, so no
-group of devices dominates (doc/attempts/dcd_2_held_driver.md gives the
-one-group-at-a-time runs). The earlier attempts are recorded in
-doc/attempts/dcd_1_second_cut.md, dcd_2_held_driver.md and
-dcd_3_mismatch_area.md. Attempt 2's scratch runs on the schematic gave
-a sigma of 16.2 ps at ss_hot with loads at W/L 10.5; this run, with the
-loads at W/L 13 and pap_ls and pap_drv extracted, gives 9.7 ps.
+is 15.9 ps (-10.8 ps at sf_cold to +5.1 ps at ss_hot). ss_hot has the
+least margin, +36.7 ps against 40 ps, and sf_cold the next, -34.5 ps.
+The three-stage buffer's launch skew moves the other way from the
+latch's at sf_cold (review finding B1), and XHN2 at 3.2 um centres the
+two. No latch with a kick in its own direction held the row at ss_hot
+(doc/attempts/kick_*.md): there the loads' mismatch moved DCD by about
+10 ps for each percent of MP's current. The earlier attempts are
+recorded in doc/attempts/dcd_1_second_cut.md, dcd_2_held_driver.md and
+dcd_3_mismatch_area.md.
 
 The kick's net step is the change on B from DIN's rising crossing to D
 at 90 % of VDD, and on A from DIN's falling crossing to DB at 90 %; the
@@ -233,16 +242,19 @@ vddh/2 during a set and a reset):
 ======= ============== ============== ================ ==================
 corner  kick on B (mV) kick on A (mV) overlap set (ps) overlap reset (ps)
 ======= ============== ============== ================ ==================
-tt      -111.0         -99.5          -276.6           -270.8
-sf_cold -85.3          -76.4          -284.0           -282.0
-ss_hot  -49.0          -21.1          -438.6           -423.2
-fs_hot  -167.9         -149.7         -345.9           -336.2
-ff_hot  -180.5         -167.9         -242.8           -237.3
+tt      -138.5         -114.5         -281.0           -273.1
+sf_cold -87.9          -67.0          -284.6           -280.1
+ss_hot  -57.9          -20.9          -443.3           -426.3
+fs_hot  -213.0         -178.2         -354.4           -341.0
+ff_hot  -221.6         -190.5         -247.0           -239.4
 ======= ============== ============== ================ ==================
 
 The step is negative at every corner: MN's gate-drain capacitance carries
 D's edge onto the node that must fall, as the review found (V1), and the
-16 fF kick capacitors do not outweigh it. The flip still rests on
+16 fF kick capacitors do not outweigh it. Behind the three-stage buffer
+it reads more negative than before (B -111.0 mV at tt in the CI run of
+commit 0822bd4); why was not isolated. Rows kick_b
+and kick_a hold it and stay pending with three attempts. The flip still rests on
 contention, and the hold makes DCD insensitive to it, because both edges
 wait for a rising node.
 

@@ -133,16 +133,16 @@ A row without a sample count uses nominal devices. dcd and cmp_offset give mean 
 
 ## Delay
 
-OUT's delay is 830 to 1570 ps against the specification's 450 ps, which the limits record as out of reach (doc/attempts/delay_*.md). The floor is set by the parts below, taken by the model bench's block runs in the same CI run (rising edge of DIN to rising OUT; the falling path's parts differ by up to 16 ps):
+OUT's delay is 800 to 1500 ps against the specification's 450 ps, which the limits record as out of reach (doc/attempts/delay_*.md). The parts of the rising path, from the path bench in the CI run above (DIN's crossing to D's, D's to A's fall through VDDH/2, A's to B's rise through VDDH/2, and B's to OUT's):
 
 | part (ps) | tt | sf_cold | ss_hot | fs_hot | ff_hot |
 |---|---|---|---|---|---|
-| buffer, DIN to D | 199.9 | 244.8 | 317.9 | 174.8 | 141.6 |
-| pull-down, D to A | 99.7 | 197.3 | 195.4 | 69.4 | 71.0 |
-| latch, A to B | 276.6 | 284.0 | 438.7 | 345.8 | 242.8 |
-| driver, B to OUT | 420.1 | 338.9 | 615.2 | 544.5 | 376.6 |
-| total (model) | 996.2 | 1065.0 | 1567.3 | 1134.5 | 832.0 |
-| path bench | 996.0 | 1064.8 | 1566.0 | 1134.4 | 832.0 |
+| buffer, DIN to D | 146.5 | 179.9 | 230.9 | 131.6 | 108.5 |
+| pull-down, D to A | 105.7 | 204.8 | 203.4 | 74.0 | 75.1 |
+| latch, A to B | 281.0 | 284.6 | 443.3 | 354.4 | 247.0 |
+| driver, B to OUT | 420.7 | 339.5 | 615.2 | 545.2 | 377.2 |
+| delay_rise | 953.9 | 1008.9 | 1492.9 | 1105.3 | 807.9 |
+| delay_fall | 946.7 | 998.0 | 1498.0 | 1097.5 | 801.5 |
 
 The latch waits on contention against its PMOS loads, and the hold, which DCD needs, and the mid stage add two hv stages to the driver.
 
