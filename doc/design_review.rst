@@ -462,7 +462,7 @@ Review of the drawn core
 The drawn core (commit 2e60160) was read again with pap_ls and pap_drv
 extracted, from its netlists, benches and records and a clean-clone CI
 run. Figures in the failing cases are from that reading. Figures in the
-other columns are from the CI run of commit CIRUN unless a cell names
+other columns are from the CI run of commit 9709f52 unless a cell names
 another run.
 
 .. list-table::
@@ -485,7 +485,7 @@ another run.
        corner, but each took the dcd row past 40 ps at ss_hot with 16
        samples (doc/attempts/kick_*.md).
      - Rows kick_b and kick_a at every corner, pending with three
-       attempts: KICKFIG.
+       attempts: B -57.9 (ss_hot) to -221.6 mV (ff_hot), A -20.9 to -190.5 mV.
    * - X2
      - Power 3.341 mW at tt against 3 mW; the IP takes 2.941 mW.
      - high
@@ -501,8 +501,8 @@ another run.
      - The buffer went from four stages to three. A hold on the last
        stage's gate saved two hv stages but lost the 40 % pulse at ss_hot
        and was not kept (doc/attempts/delay_4_three_stage_buffer.md).
-     - Rows delay_rise and delay_fall, out of reach: DELAYFIG. Row
-       pulse_loss (500 ps isolated pulse) at every corner: PULSEFIG.
+     - Rows delay_rise and delay_fall, out of reach: rise 807.9 ps (ff_hot) to 1492.9 ps (ss_hot), fall 801.5 to 1498.0 ps. Row
+       pulse_loss (500 ps isolated pulse) at every corner: 86.0 ps at tt and 41.8 ps at ff_hot; at sf_cold, ss_hot and fs_hot the pulse never reaches OUT and the row reads its whole width, so it stays pending.
    * - X4
      - At ss_hot the 40 % point sits on the steep part of the pulse-loss
        curve, so the datasheet's claim that both windows pass every die
@@ -512,7 +512,10 @@ another run.
        corner and fits the 40 % point's spread against the DCD of the
        same 16 samples; the datasheet takes the second test point and
        both windows from it.
-     - TRANSFERFIG
+     - ``make transfer`` on commit 9709f52 with the CI run's DCD samples:
+       OUT at the 40 % point moves 0.84 to 0.97 ps per ps of DCD at four
+       corners and 2.19 at ss_hot, and the windows became 29 to 35 (50 %)
+       and 16 to 29 (40 %), in the datasheet with the transfer curve.
    * - X5
      - bench/post/bits.py paired each OUT crossing with the latest source
        edge, so a path later than one bit read right only by a majority
@@ -530,7 +533,7 @@ another run.
      - XHN2 from 3.0 to 3.2 um re-centres the extracted path at ss_hot
        (doc/failures.md). No change reached 30 ps at every corner with a
        kick in its own direction.
-     - Row dcd at every corner with 16 samples: DCDFIG.
+     - Row dcd at every corner with 16 samples: -34.5 ps (sf_cold) to 36.7 ps (ss_hot), held at every corner.
 
 Buffer and driver change
 ------------------------
@@ -562,7 +565,7 @@ finding stands as a reason against it.
        latch's at sf_cold. The skew rows hold D against DB for one DIN
        edge, which is what the latch halves see.
      - Row dcd at every corner with mismatch; rows skew_rise and
-       skew_fall at every corner: SKEWFIG.
+       skew_fall at every corner: skew_rise -2.1 to 0.6 ps and skew_fall -1.5 to 3.3 ps, met at every corner, and dcd as X6.
    * - B2
      - In the driver that was not kept, the set pad tracks the reset's
        extra NMOS stage, but its PMOS stage drives OUT while the reset's

@@ -70,7 +70,8 @@ def test_report_takes_the_widest_corner_in_both_orders(tmp_path):
 def test_curve_sorted_by_input(tmp_path):
     for high in (1000, 600, 800):
         log(tmp_path, "transfer", f"sf_cold_high_{high}p", in_ps=high, out_ps=high - 30)
-    assert [din for din, _ in sweep.curve(tmp_path)["sf_cold"]] == [600, 800, 1000]
+    assert [din for _, din, _ in sweep.curve(tmp_path)["sf_cold"]] == [600, 800, 1000]
+    assert [high for high, _, _ in sweep.curve(tmp_path)["sf_cold"]] == [600.0, 800.0, 1000.0]
 
 
 # BAD INPUTS

@@ -61,13 +61,16 @@ def runs(folder, bench):
 # TRANSFER CURVE
 
 def curve(folder):
-    """{corner: [(din_ps, out_ps), ...]} of the nominal sweep, by rising input."""
+    """{corner: [(high_ps, din_ps, out_ps), ...]} of the nominal sweep, by rising input.
+
+    high_ps is the source's setting, din_ps the high time measured at DIN.
+    """
     table = {}
     for (corner, high, sample), log in runs(folder, "transfer").items():
         if sample is not None or high is None:
             raise SweepError(f"{log}: the nominal sweep holds a mismatch sample or no high time")
         values = figures(log, ["in_ps", "out_ps"])
-        table.setdefault(corner, []).append((values["in_ps"], values["out_ps"]))
+        table.setdefault(corner, []).append((high, values["in_ps"], values["out_ps"]))
     return {corner: sorted(points) for corner, points in table.items()}
 
 
@@ -124,15 +127,15 @@ def report(nominal, transfer_folder, path_folder):
     lines = []
     table = curve(nominal)
     corners = [corner for corner in CORNERS if corner in table]
-    lines.append("| DIN high (ps) | " + " | ".join(corners) + " |")
+    lines.append("| DIN high, set (ps) | " + " | ".join(f"{corner} DIN / OUT" for corner in corners) + " |")
     lines.append("|---" * (len(corners) + 1) + "|")
-    highs = sorted({round(din) for points in table.values() for din, _ in points})
+    highs = sorted({high for points in table.values() for high, _, _ in points})
     for high in highs:
         cells = []
         for corner in corners:
-            near = [out for din, out in table[corner] if round(din) == high]
-            cells.append(f"{near[0]:.0f}" if near else "")
-        lines.append(f"| {high} | " + " | ".join(cells) + " |")
+            near = [(din, out) for setting, din, out in table[corner] if setting == high]
+            cells.append(f"{near[0][0]:.0f} / {near[0][1]:.0f}" if near else "")
+        lines.append(f"| {high:.0f} | " + " | ".join(cells) + " |")
 
     lines.append("")
     lines.append("| test point (ps) | corner | OUT at DCD 0 (ps) | ps per ps of DCD | rms left (ps) | OUT for DCD within 40 ps (ps) | codes |")
@@ -161,7 +164,7 @@ def plot(nominal, path):
 
     figure, axes = plt.subplots(figsize=(6, 4))
     for corner, points in curve(nominal).items():
-        din, out = zip(*points)
+        _, din, out = zip(*points)
         axes.plot(din, out, marker="o", markersize=3, label=corner)
     axes.plot([400, 1200], [400, 1200], color="grey", linewidth=0.5)
     axes.set_xlabel("DIN high time in a 2 ns period (ps)")

@@ -2,7 +2,7 @@
 
 papshift is a level-shifting segment driver for an optical transmitter in IHP SG13G2. It takes 1 Gb/s NRZ data from sg13_lv core logic at VDD (1.2 V) and drives one 150 fF modulator segment with a full VDDH (2.5 V) swing through sg13_hv devices. A duty-cycle test mode slices OUT with a clocked comparator and sums the decisions in a counter, so a slow production tester reads OUT's high time as a static code.
 
-The path does its job at every corner (no bit errors on PRBS7 at 1 Gb/s), with the latch pap_ls and the driver pap_drv drawn in KLayout and extracted, so that every row of the path runs on their extracted netlists. It is slower than the specification's 450 ps, which the limits file records as out of reach, and a few rows still miss; signoff/pending lists each with its figures. Nothing here is signed off: only a `signoff` verdict of SIGNOFF PASS is.
+The path does its job at every corner (no bit errors on PRBS7 at 1 Gb/s), with the latch pap_ls and the driver pap_drv drawn in KLayout and extracted, so that every row of the path runs on their extracted netlists. It is slower than the specification's 450 ps, which the limits file records as out of reach, and some rows still miss (power, the kick's direction, the isolated 500 ps pulse at four corners); signoff/pending lists each with its figures. Nothing here is signed off: only a `signoff` verdict of SIGNOFF PASS is.
 
 The datasheet for integrators, with the tester procedure and the test mode's blind spots, is doc/datasheet.md.
 
@@ -50,24 +50,26 @@ EN  ---> (two matched      (hv latch,       (hold set  |
 
 ## Results
 
-The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 0822bd4 with an empty HOME, 1437 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml (SIGNOFF OPEN); nothing is signed off while a row is open. Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div, pap_cmp and pap_sw from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. The power and idle rows carry the counter's routed netlist on transistors; model_dcd and dcd_model come from the Python model against the transistors, and the flow rows from the routed counter in OpenSTA. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. The four planted faults (tests/faults/) were each caught in that run. signoff/pending gives the reason for every unmet row, and doc/datasheet.md gives the figures with their views and the tester procedure.
+The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 9709f52 with an empty HOME, 3184 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml. That run ended in SIGNOFF FAIL for one reason: its planted buffer fault, a dropped digit in DB's last PMOS, stopped the path at ss_hot, so the model bench gave no value there and signoff did not count the fault as caught. The fault was replaced by a dropped decimal point in the weak pair on DT (tests/faults/buf_pair_decimal.patch), which the model bench catches at sf_cold and ss_hot (dcd_model 44.8 and 102.4 ps, `signoff sim signoff/papshift.toml model` on a patched copy of commit 9709f52); no circuit changed. In the same run the power bench passed its 20-minute time-out with the other benches beside it, so the power rows have no figure there; the figures given for them come from `signoff sim signoff/papshift.toml power --corner tt --samples 0` on commit 40039a3 (POWERRUN), and the bench's time-out is now 45 minutes. Nothing is signed off while a row is open.
+
+Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div, pap_cmp and pap_sw from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. The power and idle rows carry the counter's routed netlist on transistors; model_dcd and dcd_model come from the Python model against the transistors, and the flow rows from the routed counter in OpenSTA. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. signoff/pending gives the reason for every unmet row, and doc/datasheet.md gives the figures with their views and the tester procedure.
 
 | row | limit | tt | sf_cold | ss_hot | fs_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| delay_rise | <= 450 ps | 996 | 1065 | 1566 | 1134 | 832 |
-| delay_fall | <= 450 ps | 993.6 | 1061 | 1574 | 1138 | 838 |
+| delay_rise | <= 450 ps | 953.9 | 1009 | 1493 | 1105 | 807.9 |
+| delay_fall | <= 450 ps | 946.7 | 998 | 1498 | 1098 | 801.5 |
 | rise_time | <= 150 ps | 91.06 | 70.49 | 134.1 | 120.6 | 81.28 |
-| fall_time | <= 150 ps | 91.11 | 76.74 | 131.1 | 114.5 | 86.21 |
-| dcd | >= -40 and <= 40 ps | -11 to 8.679 (3 sigma) | -20.53 to 15.11 (3 sigma) | -18.64 to 39.73 (3 sigma) | -6.632 to 16.45 (3 sigma) | -1.079 to 15.21 (3 sigma) |
-| code_error (duty=0.4) | >= -2 and <= 2 LSB | -0.4116 | -0.5208 | 0.0009386 | 0.2204 | -0.7911 |
-| code_error (duty=0.5) | >= -2 and <= 2 LSB | 0.06913 | -0.1121 | -1.126 | 0.053 | -0.2151 |
-| power | <= 3 mW | 3.341 |  |  |  |  |
-| idle_current | <= 1 uA |  |  |  |  | 0.3278 |
-| powerup_hold (ramp=100u) | <= 0.1 V | 0.001001 | 0.001635 | 0.0004671 | 0.000255 | 0.0002573 |
-| powerup_hold (ramp=1u) | <= 0.1 V | 0.01066 | 0.01128 | 0.01282 | 0.01014 | 0.01188 |
+| fall_time | <= 150 ps | 91 | 76.65 | 131 | 114.4 | 86.06 |
+| dcd | >= -40 and <= 40 ps | -22.12 to 6.704 (3 sigma) | -34.55 to 11.47 (3 sigma) | -29.49 to 36.71 (3 sigma) | -24.05 to 6.669 (3 sigma) | -19.12 to 5.778 (3 sigma) |
+| code_error (duty=0.4) | >= -2 and <= 2 LSB | -0.3542 | -0.1737 | -1.031 | -0.6121 | -0.4142 |
+| code_error (duty=0.5) | >= -2 and <= 2 LSB | 0.1285 | -0.7738 | -1.168 | -0.7875 | -0.8475 |
+| power | <= 3 mW |  |  |  |  |  |
+| idle_current | <= 1 uA |  |  |  |  | 0.2852 |
+| powerup_hold (ramp=100u) | <= 0.1 V | 0.001006 | 0.00186 | 0.0004812 | 0.0002569 | 0.0002577 |
+| powerup_hold (ramp=1u) | <= 0.1 V | 0.0107 | 0.01146 | 0.01286 | 0.01015 | 0.01187 |
 | job_tt | <= 0 bits | 0 |  |  |  |  |
 | job | <= 0 bits | 0 | 0 | 0 | 0 | 0 |
-| model_dcd | >= -5 and <= 5 ps | 0.03366 | 0.01417 | -0.6879 | 0.08958 | 0.05171 |
+| model_dcd | >= -5 and <= 5 ps | -0.1568 | -0.1551 | -2.287 | -0.586 | -0.07831 |
 | counter_bench | <= 0 | 0 |  |  |  |  |
 | counter_reset | <= 0 | 0 |  |  |  |  |
 | clock_period | <= 2.03125 ns | 2.031 |  |  |  |  |
@@ -76,14 +78,17 @@ The figures below come from one CI run: `bash .ci/run` on a clean clone of commi
 | hold_slack_slow | >= 0 ns | 0.2747 |  |  |  |  |
 | hold_slack_fast | >= 0 ns | 0.1163 |  |  |  |  |
 | route_violations | <= 0 | 0 |  |  |  |  |
-| ddj_2g (stretch) | <= 25 ps | 253.9 |  |  |  |  |
-| dcd_tt_20 (stretch) | >= -20 and <= 20 ps | -2.431 |  |  |  |  |
-| skew_rise | >= -5 and <= 5 ps | -1.511 | 3.4 | -0.4931 | -6.725 | -5.07 |
-| skew_fall | >= -5 and <= 5 ps | 4.815 | 0.7523 | 6.608 | 10.21 | 7.036 |
-| buf_edge_rise | >= -10 and <= 10 ps | 2.318 | 1.638 | 3.802 | 3.039 | 1.662 |
-| buf_edge_fall | >= -10 and <= 10 ps | 0.3372 | 0.06083 | -0.07784 | 1.117 | 1.178 |
-| power_ip | <= 2.4 mW | 2.941 |  |  |  |  |
-| powerup_mismatch (ramp=1u) | <= 0.1 V |  | 0.01114 to 0.01229 (8 samples) |  | 0.009116 to 0.01037 (8 samples) |  |
+| ddj_2g (stretch) | <= 25 ps |  |  |  |  |  |
+| dcd_tt_20 (stretch) | >= -20 and <= 20 ps | -7.217 |  |  |  |  |
+| skew_rise | >= -5 and <= 5 ps | 0.5781 | -1.024 | -1.123 | -2.097 | -0.7866 |
+| skew_fall | >= -5 and <= 5 ps | -1.285 | -0.9007 | -1.488 | 3.309 | 1.249 |
+| buf_edge_rise | >= -10 and <= 10 ps | 6.3 | 6.825 | 8.192 | 7.254 | 6.849 |
+| buf_edge_fall | >= -10 and <= 10 ps | 4.53 | 4.942 | 6.031 | 5.121 | 4.226 |
+| kick_b | >= 0 mV | -138.5 | -87.87 | -57.95 | -213 | -221.6 |
+| kick_a | >= 0 mV | -114.5 | -66.99 | -20.91 | -178.2 | -190.5 |
+| pulse_loss | >= -50 and <= 50 ps | 86 | 504.1 | 503 | 500.8 | 41.75 |
+| power_ip | <= 2.4 mW |  |  |  |  |  |
+| powerup_mismatch (ramp=1u) | <= 0.1 V |  | 0.01145 to 0.01222 (8 samples) |  | 0.009273 to 0.01085 (8 samples) |  |
 | code_hold | <= 0 | 0 |  |  |  |  |
 | cmp_errors | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | cmp_decide | <= 900 ps | 550.8 | 704.5 | 863.9 | 463.3 | 390.6 |
@@ -93,7 +98,7 @@ The figures below come from one CI run: `bash .ci/run` on a clean clone of commi
 | rules_space_ls | <= 0 | 0 |  |  |  |  |
 | rules_lub_drv | <= 0 | 0 |  |  |  |  |
 | rules_space_drv | <= 0 | 0 |  |  |  |  |
-| dcd_model | >= -40 and <= 40 ps | -2.397 | -3.831 | 7.073 | 3.714 | 6.132 |
+| dcd_model | >= -40 and <= 40 ps | -7.374 | -10.97 | 2.806 | -8.295 | -6.392 |
 | gate_code | <= 0 | 0 |  |  |  |  |
 | gate_bench | <= 0 | 0 |  |  |  |  |
 | gate_reset | <= 0 | 0 |  |  |  |  |
@@ -117,6 +122,7 @@ Design runs outside CI:
 - `make crossings` runs the path bench and the shortest bench of the reset, the comparator and the divider at six crossings of process, supplies, temperature and passives (bench/crossings.toml), and lists any run that failed.
 - `make powerup-mp2` runs the 1 us power-up ramp with MP2's threshold moved in B's favour at sf_cold and fs_hot.
 - `make alias-run` runs the test mode at a 3 ns TCLK period on transistors at tt and the model bench at tt, and writes both codes to build/alias/codes.md.
+- `make transfer` sweeps OUT's high time against DIN's in a 2 ns square wave at every corner (bench/transfer.sp), runs the 40 % point with 16 mismatch samples, and fits each die's OUT high time against the DCD of the same sample in a finished signoff run (RUN), which sets the tester's windows (build/transfer/sweep.md, doc/transfer.png).
 - `make fo4` repeats the FO4 measurement at ss_hot and sf_cold; `make counter` runs the counter's Icarus bench alone.
 - `make datasheet-plots` redraws doc/dcd.png, codes.png and eye.png from a finished run (RUN, build/signoff/papshift by default).
 
@@ -133,6 +139,6 @@ Design runs outside CI:
 | model/ | the Python model of the path and the test mode |
 | flow/ | the counter's OpenROAD-flow-scripts configuration, its SDC and the script that runs the flow and times the routed counter one corner at a time |
 | signoff/ | the configurations, the locked limits they include, and the pending list |
-| tools/ | the PRBS generator, the own layout rules script (LU.b and wide-metal spacing), the results table generator, the table of the 3 ns TCLK run and the datasheet plots |
+| tools/ | the PRBS generator, the own layout rules script (LU.b and wide-metal spacing), the results table generator, the table of the 3 ns TCLK run, the transfer sweep's fit and the datasheet plots |
 | doc/ | the datasheet (doc/datasheet.md), design notes, the design review table, the failures met, the records of attempts on unmet rows (doc/attempts/) and the layout pictures |
 | tests/ | unit tests of the measurements, the model and the rules script, with their cases, and the planted faults |

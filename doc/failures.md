@@ -268,3 +268,13 @@ Each failure met while building papshift, with its cause and its fix, and the ru
 - Seen: with the three-stage buffer, the dcd row at ss_hot read -17.6 to 43.5 ps on the extracted pap_ls and pap_drv (`signoff sim signoff/papshift.toml path --corner ss_hot --samples 16` on commit 6923136), where the schematic had put ss_hot 9 ps lower.
 - Cause: the buffer was centred on the schematic, and the extracted hold and latch nodes slow the set more than the reset at ss_hot.
 - Fix: XHN2 from 3.0 to 3.2 um, which moves DCD by about -9 ps at ss_hot and -4 to -7 ps at the other corners (schematic runs of the path bench).
+
+## Planted buffer fault stopped the path instead of moving a figure
+- Seen: in the CI run of commit 9709f52 the fault buf_db_pmos_digit (DB's last PMOS at 2 um for 12 um) left the model bench without a value at ss_hot, where OUT no longer toggled, so signoff did not count the fault as caught, although dcd_model read 99 to 191 ps at the other four corners.
+- Cause: the three-stage buffer's final PMOS is 12 um, and losing its leading digit leaves a sixth of it, against 4.5 of 14.5 um before.
+- Fix: the planted slip is now a dropped decimal point in the weak pair on DT (tests/faults/buf_pair_decimal.patch), which reads 44.8 ps at sf_cold and 102.4 ps at ss_hot with a value at every corner (`signoff sim signoff/papshift.toml model` on a patched copy of commit 9709f52).
+
+## Power bench passed its time-out in CI
+- Seen: in the CI run of commit 9709f52 the power deck had not finished after 20 minutes, so the power rows had no figure (the whole run took 3184 s, against 1437 s for the run of commit 0822bd4).
+- Cause: the deck, with the routed counter on transistors, took 11 minutes in the CI run of commit 0822bd4, and this whole run went about twice as slowly; why was not found.
+- Fix: the bench's time-out is 45 minutes. The figure comes from the deck run alone (README.md).
