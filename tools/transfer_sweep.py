@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import alias_table  # noqa: E402
+
 LSB_PS = 2000 / 64
 DCD_LIMIT_PS = 40
 CODE_ERROR_LSB = 2
@@ -20,26 +23,10 @@ class SweepError(Exception):
 
 def figures(path, names):
     """Values printed as 'name = number' in an ngspice log, each exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SweepError(f"{path}: {name} is {match.group(2)!r}") from None
-        if not math.isfinite(value) or name in found:
-            raise SweepError(f"{path}: {name} is {value}, or printed twice")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SweepError(f"{path}: no value for {', '.join(missing)}")
-    return found
+    try:
+        return alias_table.figures(path, names)
+    except alias_table.TableError as error:
+        raise SweepError(str(error)) from None
 
 
 def runs(folder, bench):
