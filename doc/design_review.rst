@@ -493,7 +493,7 @@ another run.
        from VDD in the path bench at tt, commit 2fcaba9). The lighter
        latches that would close the row miss the dcd row
        (doc/attempts/power_4_three_stage_buffer.md).
-     - Rows power and power_ip at tt, pending: POWERFIG.
+     - Rows power and power_ip at tt, pending: 3.215 mW with the counter and 2.816 mW for the IP (the power deck alone on commit 40039a3, README.md).
    * - X3
      - Delay 996 ps at tt against the first cut's floor of 534 ps; an
        800 ps pulse reaches OUT at ss_hot as 657 ps.

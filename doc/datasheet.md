@@ -216,7 +216,7 @@ From EN to the first valid code takes about 150 ns, and both points about 300 ns
 
 ## Power
 
-With the test mode on, 1010 at 1 Gb/s and the counter counting a K = 64 window on its routed transistors behind pap_sw, the IP takes 3.341 mW at tt against the specification's 3 mW: 0.559 mW from VDD and 2.383 mW from VDDH for the analog blocks, and 0.399 mW for the counter (CI run above). The row is unmet and pending with three attempts (doc/attempts/power_*.md). A split of the power deck by block at tt (a scratch rerun of the CI power deck of commit 8b5a4e8, before the counter joined) gave the buffer 0.437 mW, the comparator 0.115 mW, pap_ls 1.036 mW and pap_drv 1.361 mW, of which about 0.47 mW charges the segment by C V squared f.
+With the test mode on, 1010 at 1 Gb/s and the counter counting a K = 64 window on its routed transistors behind pap_sw, the IP takes 3.215 mW at tt against the specification's 3 mW: 0.418 mW from VDD and 2.398 mW from VDDH for the analog blocks, and 0.399 mW for the counter (`signoff sim signoff/papshift.toml power --corner tt --samples 0` on commit 40039a3). The row is unmet and pending with four attempts (doc/attempts/power_*.md). A split of the path bench by block at tt, both supplies over two periods of 1010 (a scratch copy of the `signoff sim` path deck of commit 2fcaba9, comparator not clocked), gave the buffer 0.282 mW, pap_ls 1.004 mW and pap_drv 1.405 mW, of which the last stage's PMOS supply, which charges OUT, takes 0.722 mW.
 
 With EN low and the clocks stopped, the IP draws 0.285 uA at ff_hot from both supplies (limit 1 uA): 0.231 uA from VDD, 0.002 uA from VDDH and 0.052 uA through the counter's supply switch, which EN holds off.
 
