@@ -64,7 +64,7 @@ The figures come from one CI run: `bash .ci/run` on a clean clone of commit 9709
 
 | rows | view |
 |---|---|
-| delay, edges, dcd, code_error, power, idle_current, powerup, job, skew, buf_edge, kick, cmp, div | pap_ls and pap_drv extracted from their layouts, pap_buf, pap_div, pap_cmp and pap_sw schematic with estimated wire loads, the counter co-simulated (code_error, job) or on its routed transistors (power, idle_current) |
+| delay, edges, dcd, code_error, power, idle_current, powerup, job, skew, buf_edge, kick, pulse_loss, cmp, div | pap_ls and pap_drv extracted from their layouts, pap_buf, pap_div, pap_cmp and pap_sw schematic with estimated wire loads, the counter co-simulated (code_error, job) or on its routed transistors (power, idle_current) |
 | model_dcd, dcd_model | the Python model from block runs at the same corner, against the transistors |
 | counter_bench, counter_reset | RTL in Icarus |
 | gate_bench, gate_reset | the routed netlist in Icarus |
