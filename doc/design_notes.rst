@@ -502,6 +502,7 @@ fs_hot  1134.5     1138.2     3.71      3.62     0.09      102.9/108.7    32/26 
 ff_hot  832.0      838.1      6.13      6.08     0.05      84.7/89.9      32/26       513/410
 ======= ========== ========== ========= ======== ========= ============== =========== =============
 
+With DIN from the bench's sg13_lv inverter pair (2/4 um at its output),
 model_dcd holds 5 ps at every corner, with 0.69 ps at ss_hot, where the
 driver deck's inverters on D and DB give the driver a set 0.8 ps slower
 than in the path. The comparator takes a falling SNS edge 5 to 15 ps later

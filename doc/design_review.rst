@@ -578,3 +578,21 @@ The reviewer found sound: EN low and EN's edges with DIN high or low, the
 power-up ramps with VDD absent (at most 7.1 mV on OUT in the reviewer's
 model), both intermediate states of the latch, no static crowbar, and the
 transmission gate's split of its edges between its NMOS and PMOS.
+
+Findings on the landed path
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - DIN from the kit's sg13g2_buf_4 at ss_hot gave -8.1 ps of DCD against the model's 2.8 ps, nominal.
+     - medium
+     - The datasheet, README and notes name the bench's DIN driver.
+     - Documents only.

@@ -52,7 +52,7 @@ EN  ---> (two matched      (hv latch,       (hold set  |
 
 The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 9709f52 with an empty HOME, 3184 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml. That run ended in SIGNOFF FAIL for one reason: its planted buffer fault, a dropped digit in DB's last PMOS, stopped the path at ss_hot, so the model bench gave no value there and signoff did not count the fault as caught. The fault was replaced by a dropped decimal point in the weak pair on DT (tests/faults/buf_pair_decimal.patch), which the model bench catches at sf_cold and ss_hot (dcd_model 44.8 and 102.4 ps, `signoff sim signoff/papshift.toml model` on a patched copy of commit 9709f52); no circuit changed. In the same run the power bench passed its 20-minute time-out with the other benches beside it, so the power rows have no figure there; the figures given for them come from `signoff sim signoff/papshift.toml power --corner tt --samples 0` on commit 40039a3: power 3.215 mW at tt, of which the IP 2.816 mW (0.418 mW from VDD, 2.398 mW from VDDH) and the routed counter 0.399 mW, with the window run in full, and the bench's time-out is now 45 minutes. Nothing is signed off while a row is open.
 
-Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div, pap_cmp and pap_sw from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. The power and idle rows carry the counter's routed netlist on transistors; model_dcd and dcd_model come from the Python model against the transistors, and the flow rows from the routed counter in OpenSTA. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. signoff/pending gives the reason for every unmet row, and doc/datasheet.md gives the figures with their views and the tester procedure.
+Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div, pap_cmp and pap_sw from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. The power and idle rows carry the counter's routed netlist on transistors; model_dcd and dcd_model come from the Python model against the transistors, both with DIN from the bench's sg13_lv inverter pair (2/4 um at its output), and the flow rows from the routed counter in OpenSTA. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. signoff/pending gives the reason for every unmet row, and doc/datasheet.md gives the figures with their views and the tester procedure.
 
 | row | limit | tt | sf_cold | ss_hot | fs_hot | ff_hot |
 |---|---|---|---|---|---|---|
