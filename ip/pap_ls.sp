@@ -1,8 +1,8 @@
 .subckt pap_ls D DB EN A B X VDD VDDH VSS
 
 * PULL-DOWNS, core-driven
-XMN1 A D VSS VSS sg13_hv_nmos w=40u l=0.45u ng=20   ; beats MP1 at sf_cold; narrow fingers for the least drain area
-XMN2 B DB VSS VSS sg13_hv_nmos w=40u l=0.45u ng=20
+XMN1 A D VSS VSS sg13_hv_nmos w=52u l=0.45u ng=26   ; wins clearly over MP1 at ss with VDDH 2.75 V, so threshold mismatch moves the flip less
+XMN2 B DB VSS VSS sg13_hv_nmos w=52u l=0.45u ng=26
 
 * CROSS-COUPLED LOADS
 XMP1 A B VDDH VDDH sg13_hv_pmos w=8.1u l=0.62u ng=2  ; W/L 13 so B rises in time for a 800 ps pulse at ss_hot, as much as the 3 mW row allows; 5 um2 for matching
