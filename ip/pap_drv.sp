@@ -11,7 +11,7 @@ XPB BB B VDDH VDDH sg13_hv_pmos w=8.5u l=0.4u
 XHP1 YP A VDDH VDDH sg13_hv_pmos w=8.5u l=0.4u       ; wide, the set stack's speed sets DCD against the reset stack
 XHP2 Y BB YP VDDH sg13_hv_pmos w=13u l=0.4u
 XHN1 Y A YN VSS sg13_hv_nmos w=4u l=0.45u
-XHN2 YN BB VSS VSS sg13_hv_nmos w=3.3u l=0.45u       ; narrow, slows the reset by the set's extra inverter
+XHN2 YN BB VSS VSS sg13_hv_nmos w=3.4u l=0.45u       ; narrow, slows the reset by the set's extra inverter
 XKP Y M VDDH VDDH sg13_hv_pmos w=0.3u l=4u           ; keeper, long so the hot contention with XHN2 stays small
 XKN Y M VSS VSS sg13_hv_nmos w=0.3u l=4u
 XRY Y X VSS VSS sg13_hv_nmos w=1u l=0.45u            ; reset holds OUT low from the start of a VDDH ramp

@@ -5,8 +5,8 @@ XMN1 A D VSS VSS sg13_hv_nmos w=52u l=0.45u ng=26   ; wins clearly over MP1 at s
 XMN2 B DB VSS VSS sg13_hv_nmos w=52u l=0.45u ng=26
 
 * CROSS-COUPLED LOADS
-XMP1 A B VDDH VDDH sg13_hv_pmos w=8.1u l=0.62u ng=2  ; W/L 13 so B rises in time for a 800 ps pulse at ss_hot, as much as the 3 mW row allows; 5 um2 for matching
-XMP2 B A VDDH VDDH sg13_hv_pmos w=8.1u l=0.62u ng=2
+XMP1 A B VDDH VDDH sg13_hv_pmos w=8.1u l=0.62u ng=4  ; W/L 13 so B rises in time for a 800 ps pulse at ss_hot, as much as the 3 mW row allows; 5 um2 for matching
+XMP2 B A VDDH VDDH sg13_hv_pmos w=8.1u l=0.62u ng=4
 
 * KICK CAPACITORS
 * each edge of D pushes B up and A down as MN1 starts, so the flip does not wait on contention

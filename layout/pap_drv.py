@@ -12,7 +12,7 @@ from kit import BAR, CUT, CUT_PITCH, TIE, WIRE, middle, snap  # noqa: E402
 XHP1 = (8.5, 0.40, 2)     # and its mirror XPB
 XHN1 = (4.0, 0.45, 2)     # and its mirror XNB
 XHP2 = (13.0, 0.40, 4)
-XHN2 = (3.3, 0.45, 2)
+XHN2 = (3.4, 0.45, 2)
 XKP = (0.3, 4.0, 1)
 XKN = (0.3, 4.0, 1)
 XRY = (1.0, 0.45, 1)

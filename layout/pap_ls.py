@@ -10,7 +10,7 @@ from kit import BAR, TIE, WIRE, middle, snap  # noqa: E402
 # DEVICE SIZES
 # (w um, l um, gates) as in ip/pap_ls.sp
 MN = (52.0, 0.45, 26)     # MN1, MN2, each drawn as two halves
-MP = (8.1, 0.62, 2)       # MP1, MP2, each drawn as two halves
+MP = (8.1, 0.62, 4)       # MP1, MP2, each drawn as two halves
 MRB = (4.5, 0.45, 3)      # and its mirror MDA
 MRA = (3.0, 0.40, 2)      # and its mirror MDB
 MRE = (3.0, 0.45, 1)
