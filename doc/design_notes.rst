@@ -159,13 +159,14 @@ so the ratio that moves one moves the other alike.
   the three-stage form is 54 ps faster at tt and 87 ps at ss_hot and takes
   0.14 mW less (doc/attempts/delay_4_three_stage_buffer.md).
 - pap_ls keeps the plan's latch, kick capacitors and reset. MN1 and MN2
-  are 40 um, MP1 and MP2 8.1/0.62 um (5 um2 of gate, W/L 13, W5), and
-  CA and CB 16 fF.
+  are 52 um, MP1 and MP2 8.1/0.62 um in four gates (5 um2 of gate, W/L
+  13, W5), and CA and CB 16 fF. The pull-downs are sized at ss with VDDH
+  at 2.75 V, where their 1.08 V gates meet the strongest loads.
 - pap_drv sets OUT when B rises and resets it when A rises. The hold is a
   C-element on A and on B's complement, so it holds while both latch
   nodes are low and while both are high (W1), and X pulls its node low
   directly, so OUT is low from the start of a VDDH ramp (W3). The reset
-  stack's lower NMOS (XHN2, 3.2 um) slows the reset by the set's extra
+  stack's lower NMOS (XHN2, 3.4 um) slows the reset by the set's extra
   inverter and centres DCD over the corners. A mid stage
   (5.6 um of NMOS, 9.6 um of PMOS) and the last stage (15 um of NMOS,
   34 um of PMOS) follow. B drives an
@@ -174,17 +175,17 @@ so the ratio that moves one moves the other alike.
 
 Each of these choices costs more than 50 ps of delay, for the reasons
 below. The parts of the present design come from the final CI run
-(``bash .ci/run`` on a clean clone of commit 9709f52), pap_ls and pap_drv
+(``bash .ci/run`` on a clean clone of commit 777dea8), pap_ls and pap_drv
 extracted, nominal devices:
 
 ======= =========== ============== ========== =========== =============== ===============
 corner  buffer (ps) pull-down (ps) latch (ps) driver (ps) rise delay (ps) fall delay (ps)
 ======= =========== ============== ========== =========== =============== ===============
-tt      146.5       105.7          281.0      420.7       953.9           946.7
-sf_cold 179.9       204.8          284.6      339.5       1008.9          998.0
-ss_hot  230.9       203.4          443.3      615.2       1492.9          1498.0
-fs_hot  131.6       74.0           354.4      545.2       1105.3          1097.5
-ff_hot  108.5       75.1           247.0      377.2       807.9           801.5
+tt      151.1       100.5          286.5      422.9       961.0           950.2
+sf_cold 184.6       170.8          265.2      341.2       961.9           949.9
+ss_hot  237.8       186.8          442.7      618.8       1486.1          1489.2
+fs_hot  136.7       72.3           372.3      547.4       1128.6          1116.8
+ff_hot  112.4       70.8           253.2      379.2       815.5           805.1
 ======= =========== ============== ========== =========== =============== ===============
 
 Against the second cut:
@@ -193,7 +194,7 @@ Against the second cut:
   hold and the mid stage put two more hv stages between B and the last
   stage. They are what makes both edges latch-rise events; without them
   DCD spread 88 ps over the corners, and the dcd row is the binding one.
-- The latch part grew from 193 ps to 277 ps at tt. MP1 and MP2
+- The latch part grew from 193 ps to 287 ps at tt. MP1 and MP2
   went from W/L 15 to W/L 13 and MN from 48 um to 40 um, and the kick
   capacitors from 24 fF to 16 fF, because the hold and the mid stage took
   the power that the 3 mW row leaves, and the longer loads give the
@@ -204,34 +205,53 @@ Against the second cut:
 - The buffer part went from 111 ps to 147 ps at tt: both paths now have
   three stages after one shared NAND2, which the skew and edge rows need
   (V8). The four-stage buffer before it took 200 ps.
+- MN then went back to 52 um, which holds DCD at ss with VDDH at 2.75 V
+  (below) and costs 0.11 mW at tt. The wider pull-down shortens the
+  flip's contention at sf_cold and ss_hot and adds junction to A and B,
+  so the pull-down part fell by 34 ps at sf_cold and 17 ps at ss_hot,
+  and the latch part rose by 5 to 18 ps at tt, fs_hot and ff_hot.
 
 DCD with mismatch
 -----------------
 
 The dcd row is judged at mean minus and plus three sigma of 16
-fixed-seed mismatch samples, with pap_ls and pap_drv extracted, in the
-final CI run (``bash .ci/run`` on a clean clone of commit 9709f52):
+fixed-seed mismatch samples, with pap_ls and pap_drv extracted. Own row
+dcd_ss_vddh_max holds the same figure at ss with VDDH at 2.75 V and the
+wcs passives, at 85 C and at -20 C, which the ranges allow and the
+locked corners do not pair. In the final CI run (``bash .ci/run`` on a
+clean clone of commit 777dea8), beside sixteen other seeds
+(``signoff sim signoff/papshift.toml path --seed 2`` on the same commit):
 
-======= ============ ======= ========= ========== =====================
-corner  nominal (ps) samples mean (ps) sigma (ps) mean -/+ 3 sigma (ps)
-======= ============ ======= ========= ========== =====================
-tt      -7.2         16      -7.7      4.8        -22.1 to 6.7
-sf_cold -10.8        16      -11.5     7.7        -34.5 to 11.5
-ss_hot  5.1          16      3.6       11.0       -29.5 to 36.7
-fs_hot  -7.7         16      -8.7      5.1        -24.1 to 6.7
-ff_hot  -6.3         16      -6.7      4.1        -19.1 to 5.8
-======= ============ ======= ========= ========== =====================
+================= ============ ========= ========== ===================== =============
+condition         nominal (ps) mean (ps) sigma (ps) mean -/+ 3 sigma (ps) seed 2 (ps)
+================= ============ ========= ========== ===================== =============
+tt                -10.7        -9.6      5.5        -26.2 to 7.0          -23.9 to 1.9
+sf_cold           -12.0        -10.9     7.3        -32.9 to 11.2         -31.2 to 6.8
+ss_hot            3.1          5.7       10.8       -26.6 to 37.9         -28.6 to 32.4
+fs_hot            -11.9        -10.4     5.9        -28.2 to 7.3          -25.2 to 0.4
+ff_hot            -10.4        -9.6      4.8        -23.9 to 4.7          -21.9 to 0.5
+ss, 2.75 V, 85 C  not run      -5.5      10.4       -36.7 to 25.7         -37.2 to 20.8
+ss, 2.75 V, -20 C not run      -13.6     7.8        -37.1 to 10.0         -36.2 to 5.9
+================= ============ ========= ========== ===================== =============
 
-The row holds at every corner. The nominal spread over the five corners
-is 15.9 ps (-10.8 ps at sf_cold to +5.1 ps at ss_hot). ss_hot has the
-least margin, +36.7 ps against 40 ps, and sf_cold the next, -34.5 ps.
-The three-stage buffer's launch skew moves the other way from the
-latch's at sf_cold (review finding B1), and XHN2 at 3.2 um centres the
-two. No latch with a kick in its own direction held the row at ss_hot
-(doc/attempts/kick_*.md): there the loads' mismatch moved DCD by about
-10 ps for each percent of MP's current. The earlier attempts are
-recorded in doc/attempts/dcd_1_second_cut.md, dcd_2_held_driver.md and
-dcd_3_mismatch_area.md.
+Both rows hold on both draws, with 2 to 4 ps to spare at ss_hot and at
+the two crossings, so a change that redraws the samples can still move
+them across 40 ps. At ss with VDDH at 2.75 V the pull-downs' 1.08 V
+gates meet the strongest loads, and the flip's contention phase follows
+the threshold mismatch of MN1 against MN2. MN1 and MN2 are 52 um for
+that case: at 40 um the crossing read -52.6 ps at 85 C. A one-sigma sweep
+of each device group's threshold, length and mobility on the extracted
+path at ss_hot (scratch decks, nominal devices) gives 8.3 ps of sigma,
+root-sum-square of 5.2 ps from pap_buf (mostly the length of its single
+lv devices), 5.2 ps from pap_ls and 3.7 ps from pap_drv. The nominal
+spread over the seven conditions is about 19 ps, with ss_hot on top:
+the hold's reset slows more than its set at low VDDH, and XHN2 at 3.4 um
+sets the balance between ss_hot and the crossings. No latch with a kick
+in its own direction held the row at ss_hot (doc/attempts/kick_*.md):
+there the loads' mismatch moved DCD by about 10 ps for each percent of
+MP's current. The earlier attempts are recorded in
+doc/attempts/dcd_1_second_cut.md, dcd_2_held_driver.md and
+dcd_3_mismatch_area.md, and this failure in doc/failures.md.
 
 The kick's net step is the change on B from DIN's rising crossing to D
 at 90 % of VDD, and on A from DIN's falling crossing to DB at 90 %; the
@@ -242,18 +262,18 @@ vddh/2 during a set and a reset):
 ======= ============== ============== ================ ==================
 corner  kick on B (mV) kick on A (mV) overlap set (ps) overlap reset (ps)
 ======= ============== ============== ================ ==================
-tt      -138.5         -114.5         -281.0           -273.1
-sf_cold -87.9          -67.0          -284.6           -280.1
-ss_hot  -57.9          -20.9          -443.3           -426.3
-fs_hot  -213.0         -178.2         -354.4           -341.0
-ff_hot  -221.6         -190.5         -247.0           -239.4
+tt      -197.2         -178.8         -286.5           -279.7
+sf_cold -134.8         -118.5         -265.2           -261.2
+ss_hot  -102.8         -73.1          -442.7           -428.8
+fs_hot  -282.5         -255.3         -372.3           -360.5
+ff_hot  -291.4         -268.7         -253.2           -246.8
 ======= ============== ============== ================ ==================
 
 The step is negative at every corner: MN's gate-drain capacitance carries
 D's edge onto the node that must fall, as the review found (V1), and the
-16 fF kick capacitors do not outweigh it. Behind the three-stage buffer
-it reads more negative than before (B -111.0 mV at tt in the CI run of
-commit 0822bd4); why was not isolated. Rows kick_b
+16 fF kick capacitors do not outweigh it. The 52 um pull-downs couple
+more than the 40 um ones did (B -138.5 mV at tt in the CI run of commit
+9709f52). Rows kick_b
 and kick_a hold it and stay pending with three attempts. The flip still rests on
 contention, and the hold makes DCD insensitive to it, because both edges
 wait for a rising node.
@@ -560,7 +580,8 @@ slowest decision (551 ps at tt in the CI run of 8b5a4e8), so the
 transistor test mode can take late decisions there that the model does
 not hold. The model also takes every delay from
 1010 at 1 Gb/s, so the 40 % codes assume that an 800 ps pulse has the same
-delays, and the 774 ps limit at ss_hot (Open risks) is outside it.
+delays, and the shortest pulse that reaches OUT at ss_hot (Open risks)
+is outside it.
 doc/failures.md records what did not work while the bench was built.
 =======
 Counter
@@ -677,13 +698,12 @@ Open risks
 
 - At ss, -20 C and VDD 1.08 V the comparator's falling decisions come
   later than half a TCLK period (Crossings above).
-- DCD at ss_hot with mismatch holds 40 ps by 0.3 ps (DCD with mismatch
-  above).
-- At ss_hot an input pulse shorter than about 774 ps does not reach OUT
-  (scratch reruns of the CI testmode deck of 9bcb0b2 with the present
-  sizes scaled into its extracted netlists, doc/failures.md); the 40 % duty test point at 800 ps passes with
-  about 26 ps to spare, and 2 Gb/s data does not pass (stretch row
-  ddj_2g).
+- DCD with mismatch holds 40 ps by 2 to 4 ps at ss_hot and at ss with
+  VDDH at 2.75 V on two draws of 16 samples (DCD with mismatch above).
+- At ss_hot a 700 ps input pulse in a 2 ns square wave does not reach
+  OUT, and an 800 ps one reaches it as 693 ps (``make transfer`` on
+  commit 777dea8); the 40 % duty test point at 800 ps lies between, and
+  2 Gb/s data does not pass (stretch row ddj_2g).
 - The NOR SR latch of pap_cmp has no defined power-up state. It settled
   in every transient run so far, but nothing sets its direction.
 - X takes 3.4 ns to fall and XB 5.2 ns to rise after EN rises at ss_hot

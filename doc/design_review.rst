@@ -596,3 +596,8 @@ Findings on the landed path
      - medium
      - The datasheet, README and notes name the bench's DIN driver.
      - Documents only.
+   * - L2
+     - At ss, VDD 1.08 V, VDDH 2.75 V, DCD's mean less three sigma read -52.6 ps (85 C) and -41.5 ps (-20 C).
+     - high
+     - MN1, MN2 52 um, MP in four gates, XHN2 3.4 um.
+     - Row dcd_ss_vddh_max.

@@ -106,6 +106,26 @@ def test_nominal_path_run_is_left_out(tmp_path):
     assert abs(sweep.spread(tmp_path / "points", tmp_path / "dcd")[("tt", 800.0)][1] - 1) < 1e-9
 
 
+def test_path_runs_at_other_supplies_are_left_out(tmp_path):
+    die_runs(tmp_path, "ss_hot", 2.0, 700.0, DCDS)
+    log(tmp_path / "dcd", "path", "ss_hot_temp_-20_vddh_2.75_sample_30001", dcd_ps=500.0)
+    log(tmp_path / "dcd", "path", "ss_hot_temp_85_vddh_2.75_sample_30002", dcd_ps=-500.0)
+    assert abs(sweep.spread(tmp_path / "points", tmp_path / "dcd")[("ss_hot", 800.0)][1] - 2) < 1e-9
+
+
+def test_transfer_run_at_other_supply_fails(tmp_path):
+    log(tmp_path, "transfer", "tt_vddh_2.75_high_800p", in_ps=800, out_ps=700)
+    with pytest.raises(sweep.SweepError, match="VDDH"):
+        sweep.curve(tmp_path)
+
+
+def test_garbled_supply_fails(tmp_path):
+    die_runs(tmp_path, "tt", 1.0, 780.0, DCDS)
+    log(tmp_path / "dcd", "path", "tt_temp_hot_sample_30001", dcd_ps=0.0)
+    with pytest.raises(sweep.SweepError, match="not a corner"):
+        sweep.spread(tmp_path / "points", tmp_path / "dcd")
+
+
 def test_sample_without_dcd_run_fails(tmp_path):
     die_runs(tmp_path, "tt", 1.0, 780.0, DCDS)
     (tmp_path / "dcd" / "spec" / "path" / "tt_sample_30001" / "run.log").unlink()

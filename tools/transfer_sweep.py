@@ -31,12 +31,18 @@ def figures(path, names):
 
 def runs(folder, bench):
     """{(corner, high_ps or None, sample or None): log} under a signoff --out folder."""
-    pattern = re.compile(r"^(?P<corner>[a-z_]+?)(_high_(?P<high>[0-9.]+)p)?(_sample_(?P<sample>\d+))?$")
+    pattern = re.compile(r"^(?P<corner>[a-z_]+?)(?P<supply>(_temp_-?[0-9.]+)?(_vddh_[0-9.]+)?)"
+                         r"(_high_(?P<high>[0-9.]+)p)?(_sample_(?P<sample>\d+))?$")
     found = {}
     for log in sorted(Path(folder).glob(f"spec/{bench}/*/run.log")):
         match = pattern.match(log.parent.name)
         if not match or match.group("corner") not in CORNERS:
             raise SweepError(f"{log.parent}: not a corner, high time and sample that this sweep knows")
+        if match.group("supply"):
+            # row dcd_ss_vddh_max runs the path at another temperature and VDDH, where no test point runs
+            if bench != "path" or match.group("high"):
+                raise SweepError(f"{log.parent}: a temperature or VDDH of its own outside the path bench")
+            continue
         high = float(match.group("high")) if match.group("high") else None
         sample = int(match.group("sample")) if match.group("sample") else None
         found[(match.group("corner"), high, sample)] = log

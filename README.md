@@ -50,26 +50,26 @@ EN  ---> (two matched      (hv latch,       (hold set  |
 
 ## Results
 
-The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 9709f52 with an empty HOME, 3184 s on 8 cores, with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN) and signoff/papshift.toml. That run ended in SIGNOFF FAIL for one reason: its planted buffer fault, a dropped digit in DB's last PMOS, stopped the path at ss_hot, so the model bench gave no value there and signoff did not count the fault as caught. The fault was replaced by a dropped decimal point in the weak pair on DT (tests/faults/buf_pair_decimal.patch), which the model bench catches at sf_cold and ss_hot (dcd_model 44.8 and 102.4 ps, `signoff sim signoff/papshift.toml model` on a patched copy of commit 9709f52); no circuit changed. In the same run the power bench passed its 20-minute time-out with the other benches beside it, so the power rows have no figure there; the figures given for them come from `signoff sim signoff/papshift.toml power --corner tt --samples 0` on commit 40039a3: power 3.215 mW at tt, of which the IP 2.816 mW (0.418 mW from VDD, 2.398 mW from VDDH) and the routed counter 0.399 mW, with the window run in full, and the bench's time-out is now 45 minutes. Nothing is signed off while a row is open.
+The figures below come from one CI run: `bash .ci/run` on a clean clone of commit 777dea8 with an empty HOME, 2396 s on 8 cores (a path run on other seeds shared the machine for part of it), with `signoff run` on signoff/pap_drv.toml (SIGNOFF PASS), signoff/pap_ls.toml (SIGNOFF OPEN, latch_skew) and signoff/papshift.toml (SIGNOFF OPEN: 35 of 43 items met, every miss under a row of signoff/pending, and the three planted faults caught). Nothing is signed off while a row is open.
 
-Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div, pap_cmp and pap_sw from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. The power and idle rows carry the counter's routed netlist on transistors; model_dcd and dcd_model come from the Python model against the transistors, both with DIN from the bench's sg13_lv inverter pair (2/4 um at its output), and the flow rows from the routed counter in OpenSTA. A row without a sample count uses nominal devices; dcd and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. signoff/pending gives the reason for every unmet row, and doc/datasheet.md gives the figures with their views and the tester procedure.
+Every row of the papshift table simulates pap_ls and pap_drv extracted from their drawn layouts (build/layout/, made by layout/pap_ls.py and layout/pap_drv.py) and pap_buf, pap_div, pap_cmp and pap_sw from their schematics with estimated wire loads; signoff labels these rows "schematic" because the top level is a netlist. The power and idle rows carry the counter's routed netlist on transistors; model_dcd and dcd_model come from the Python model against the transistors, both with DIN from the bench's sg13_lv inverter pair (2/4 um at its output), and the flow rows from the routed counter in OpenSTA. A row without a sample count uses nominal devices; dcd, dcd_ss_vddh_max (ss with VDDH at 2.75 V, at 85 C and -20 C) and cmp_offset give mean minus and plus three sigma of 16 fixed-seed mismatch samples, and powerup_mismatch the spread of 8 samples. `python3 tools/results_table.py build/signoff/papshift/spec/values.csv` generated the table from that run's values. signoff/pending gives the reason for every unmet row, and doc/datasheet.md gives the figures with their views and the tester procedure.
 
 | row | limit | tt | sf_cold | ss_hot | fs_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| delay_rise | <= 450 ps | 953.9 | 1009 | 1493 | 1105 | 807.9 |
-| delay_fall | <= 450 ps | 946.7 | 998 | 1498 | 1098 | 801.5 |
-| rise_time | <= 150 ps | 91.06 | 70.49 | 134.1 | 120.6 | 81.28 |
-| fall_time | <= 150 ps | 91 | 76.65 | 131 | 114.4 | 86.06 |
-| dcd | >= -40 and <= 40 ps | -22.12 to 6.704 (3 sigma) | -34.55 to 11.47 (3 sigma) | -29.49 to 36.71 (3 sigma) | -24.05 to 6.669 (3 sigma) | -19.12 to 5.778 (3 sigma) |
-| code_error (duty=0.4) | >= -2 and <= 2 LSB | -0.3542 | -0.1737 | -1.031 | -0.6121 | -0.4142 |
-| code_error (duty=0.5) | >= -2 and <= 2 LSB | 0.1285 | -0.7738 | -1.168 | -0.7875 | -0.8475 |
-| power | <= 3 mW |  |  |  |  |  |
-| idle_current | <= 1 uA |  |  |  |  | 0.2852 |
-| powerup_hold (ramp=100u) | <= 0.1 V | 0.001006 | 0.00186 | 0.0004812 | 0.0002569 | 0.0002577 |
-| powerup_hold (ramp=1u) | <= 0.1 V | 0.0107 | 0.01146 | 0.01286 | 0.01015 | 0.01187 |
+| delay_rise | <= 450 ps | 961 | 961.9 | 1486 | 1129 | 815.5 |
+| delay_fall | <= 450 ps | 950.2 | 949.9 | 1489 | 1117 | 805.1 |
+| rise_time | <= 150 ps | 91.06 | 70.48 | 134.2 | 120.6 | 81.28 |
+| fall_time | <= 150 ps | 90.91 | 76.58 | 130.9 | 114.2 | 85.95 |
+| dcd | >= -40 and <= 40 ps | -26.24 to 7.033 (3 sigma) | -32.89 to 11.17 (3 sigma) | -26.61 to 37.93 (3 sigma) | -28.17 to 7.34 (3 sigma) | -23.86 to 4.682 (3 sigma) |
+| code_error (duty=0.4) | >= -2 and <= 2 LSB | -1.247 | -1.261 | -1.163 | -0.3497 | -0.2837 |
+| code_error (duty=0.5) | >= -2 and <= 2 LSB | -0.7597 | -0.7385 | -0.1202 | 0.3458 | 0.284 |
+| power | <= 3 mW | 3.332 |  |  |  |  |
+| idle_current | <= 1 uA |  |  |  |  | 0.2854 |
+| powerup_hold (ramp=100u) | <= 0.1 V | 0.001229 | 0.001465 | 0.0005034 | 0.0002643 | 0.0002641 |
+| powerup_hold (ramp=1u) | <= 0.1 V | 0.0108 | 0.01141 | 0.01295 | 0.01013 | 0.01201 |
 | job_tt | <= 0 bits | 0 |  |  |  |  |
 | job | <= 0 bits | 0 | 0 | 0 | 0 | 0 |
-| model_dcd | >= -5 and <= 5 ps | -0.1568 | -0.1551 | -2.287 | -0.586 | -0.07831 |
+| model_dcd | >= -5 and <= 5 ps | -0.1503 | -0.1382 | -2.526 | -0.6509 | -0.05148 |
 | counter_bench | <= 0 | 0 |  |  |  |  |
 | counter_reset | <= 0 | 0 |  |  |  |  |
 | clock_period | <= 2.03125 ns | 2.031 |  |  |  |  |
@@ -79,16 +79,18 @@ Every row of the papshift table simulates pap_ls and pap_drv extracted from thei
 | hold_slack_fast | >= 0 ns | 0.1163 |  |  |  |  |
 | route_violations | <= 0 | 0 |  |  |  |  |
 | ddj_2g (stretch) | <= 25 ps |  |  |  |  |  |
-| dcd_tt_20 (stretch) | >= -20 and <= 20 ps | -7.217 |  |  |  |  |
-| skew_rise | >= -5 and <= 5 ps | 0.5781 | -1.024 | -1.123 | -2.097 | -0.7866 |
-| skew_fall | >= -5 and <= 5 ps | -1.285 | -0.9007 | -1.488 | 3.309 | 1.249 |
-| buf_edge_rise | >= -10 and <= 10 ps | 6.3 | 6.825 | 8.192 | 7.254 | 6.849 |
-| buf_edge_fall | >= -10 and <= 10 ps | 4.53 | 4.942 | 6.031 | 5.121 | 4.226 |
-| kick_b | >= 0 mV | -138.5 | -87.87 | -57.95 | -213 | -221.6 |
-| kick_a | >= 0 mV | -114.5 | -66.99 | -20.91 | -178.2 | -190.5 |
-| pulse_loss | >= -50 and <= 50 ps | 86 | 504.1 | 503 | 500.8 | 41.75 |
-| power_ip | <= 2.4 mW |  |  |  |  |  |
-| powerup_mismatch (ramp=1u) | <= 0.1 V |  | 0.01145 to 0.01222 (8 samples) |  | 0.009273 to 0.01085 (8 samples) |  |
+| dcd_tt_20 (stretch) | >= -20 and <= 20 ps | -10.71 |  |  |  |  |
+| dcd_ss_vddh_max (temp=-20 vddh=2.75) | >= -40 and <= 40 ps |  |  | -37.07 to 9.967 (3 sigma) |  |  |
+| dcd_ss_vddh_max (temp=85 vddh=2.75) | >= -40 and <= 40 ps |  |  | -36.67 to 25.68 (3 sigma) |  |  |
+| skew_rise | >= -5 and <= 5 ps | 0.824 | 0.07325 | -0.9196 | -2.629 | -0.5184 |
+| skew_fall | >= -5 and <= 5 ps | -2.085 | -2.698 | -2.247 | 3.302 | 0.4496 |
+| buf_edge_rise | >= -10 and <= 10 ps | 5.904 | 6.552 | 7.622 | 6.864 | 6.63 |
+| buf_edge_fall | >= -10 and <= 10 ps | 4.253 | 4.479 | 5.701 | 4.881 | 3.913 |
+| kick_b | >= 0 mV | -197.2 | -134.8 | -102.8 | -282.5 | -291.4 |
+| kick_a | >= 0 mV | -178.8 | -118.5 | -73.13 | -255.3 | -268.7 |
+| pulse_loss | >= -50 and <= 50 ps | 90.12 | 81.12 | 503 | 500.8 | 45.88 |
+| power_ip | <= 2.4 mW | 2.927 |  |  |  |  |
+| powerup_mismatch (ramp=1u) | <= 0.1 V |  | 0.0113 to 0.01233 (8 samples) |  | 0.009152 to 0.01046 (8 samples) |  |
 | code_hold | <= 0 | 0 |  |  |  |  |
 | cmp_errors | <= 0 | 0 | 0 | 0 | 0 | 0 |
 | cmp_decide | <= 900 ps | 550.8 | 704.5 | 863.9 | 463.3 | 390.6 |
@@ -98,7 +100,7 @@ Every row of the papshift table simulates pap_ls and pap_drv extracted from thei
 | rules_space_ls | <= 0 | 0 |  |  |  |  |
 | rules_lub_drv | <= 0 | 0 |  |  |  |  |
 | rules_space_drv | <= 0 | 0 |  |  |  |  |
-| dcd_model | >= -40 and <= 40 ps | -7.374 | -10.97 | 2.806 | -8.295 | -6.392 |
+| dcd_model | >= -40 and <= 40 ps | -10.87 | -12.11 | 0.5714 | -12.53 | -10.5 |
 | gate_code | <= 0 | 0 |  |  |  |  |
 | gate_bench | <= 0 | 0 |  |  |  |  |
 | gate_reset | <= 0 | 0 |  |  |  |  |
