@@ -205,7 +205,7 @@ Against the second cut:
 - The buffer part went from 111 ps to 147 ps at tt: both paths now have
   three stages after one shared NAND2, which the skew and edge rows need
   (V8). The four-stage buffer before it took 200 ps.
-- MN then went back to 52 um, which holds DCD at ss with VDDH at 2.75 V
+- MN then grew to 52 um, which holds DCD at ss with VDDH at 2.75 V
   (below) and costs 0.11 mW at tt. The wider pull-down shortens the
   flip's contention at sf_cold and ss_hot and adds junction to A and B,
   so the pull-down part fell by 34 ps at sf_cold and 17 ps at ss_hot,

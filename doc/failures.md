@@ -283,4 +283,4 @@ Each failure met while building papshift, with its cause and its fix, and the ru
 - Seen: at ss with VDD 1.08 V, VDDH 2.75 V and the wcs passives, the dcd row's 16 seeds read -52.6 to 30.8 ps (mean -/+ 3 sigma) at 85 C and -41.5 to 11.2 ps at -20 C (`signoff sim signoff/papshift.toml path --corner ss_hot --samples 16` on commit 764da5c, row dcd_ss_vddh_max). The locked corners pair ss only with VDDH at 2.25 V, and the crossing sweep had run this supply pair only at -20 C with nominal devices.
 - Cause: the pull-downs' gates swing only to 1.08 V, and at VDDH 2.75 V they fight stronger loads, so the pull-down phase of each flip stretched from about 200 to 280 ps and followed the threshold mismatch of MN1 against MN2. A one-sigma sweep of every device group on the extracted path at 85 C (scratch decks) put 8.8 ps of the 12.6 ps sigma there. The hold's reset also gains more from VDDH than its set, which took the nominal DCD from 5.1 to -9.6 ps.
 - Fix: MN1 and MN2 from 40 to 52 um, so the pull-down wins by a larger ratio, MP1 and MP2 in four gates instead of two, and XHN2 from 3.2 to 3.4 um to re-centre ss_hot. The CI run of 777dea8 reads -36.7 to 25.7 ps at 85 C and -37.1 to 10.0 ps at -20 C, and -26.6 to 37.9 ps at ss_hot. Sixteen other seeds (`--seed 2`) gave -37.2 to 20.8, -36.2 to 5.9 and -28.6 to 32.4 ps. The margin to 40 ps is 2 to 4 ps on both draws, and a one-sigma sweep at ss_hot gives 8.3 ps of sigma, root-sum-square of 5.2 ps from pap_buf, 5.2 ps from pap_ls and 3.7 ps from pap_drv. The change costs 0.11 mW at tt (power_ip 2.816 mW on commit 40039a3, 2.927 mW in the CI run of 777dea8).
-- First form: 52 um with MP in two gates and XHN2 at 3.3 um read -20.2 to 10.1 ps at the crossings on the CI seeds but -32.1 to 23.8 ps on `--seed 2`, and its one-sigma sweep at ss_hot gave 8.9 ps, so the loads were split as well.
+- First form: 52 um with MP in two gates and XHN2 at 3.3 um read -20.2 to 10.1 ps at the crossings and up to 25.0 ps at ss_hot on the CI seeds, but -32.1 to 23.8 ps and 37.4 ps on `--seed 2` (`signoff sim` of the path bench on commit 2771bf5). Its one-sigma sweep at ss_hot gave 8.9 ps against 8.3 ps with the loads in four gates, so the loads were split as well.
