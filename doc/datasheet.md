@@ -153,7 +153,7 @@ OUT's delay is 800 to 1500 ps against the specification's 450 ps, which the limi
 
 The latch waits on contention against its PMOS loads, and the hold, which DCD needs, and the mid stage add two hv stages to the driver.
 
-The delay rows use 1010. On PRBS7 at 1 Gb/s (the whole bench, bench/post/whole.py) the edges spread further, because at ss_hot the latch nodes do not settle within one bit:
+The delay rows use 1010. On PRBS7 at 1 Gb/s (the whole bench, bench/post/whole.py, in the CI run above) the edges spread further, because at ss_hot the latch nodes do not settle within one bit:
 
 | PRBS7 at 1 Gb/s (ps) | tt | sf_cold | ss_hot | fs_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -220,6 +220,6 @@ From EN to the first valid code takes about 150 ns, and both points about 300 ns
 
 With the test mode on, 1010 at 1 Gb/s and the counter counting a K = 64 window on its routed transistors behind pap_sw, the IP takes 3.332 mW at tt against the specification's 3 mW: 0.459 mW from VDD and 2.468 mW from VDDH for the analog blocks, and 0.404 mW for the counter (CI run above). The row is unmet and pending with four attempts (doc/attempts/power_*.md). A split of the path bench by block at tt, both supplies over two periods of 1010 (a scratch copy of the `signoff sim` path deck of commit 2fcaba9, comparator not clocked), gave the buffer 0.282 mW, pap_ls 1.004 mW and pap_drv 1.405 mW, of which the last stage's PMOS supply, which charges OUT, takes 0.722 mW.
 
-With EN low and the clocks stopped, the IP draws 0.285 uA at ff_hot from both supplies (limit 1 uA): 0.231 uA from VDD, 0.002 uA from VDDH and 0.052 uA through the counter's supply switch, which EN holds off.
+With EN low and the clocks stopped, the IP draws 0.285 uA at ff_hot from both supplies (limit 1 uA): 0.231 uA from VDD, 0.002 uA from VDDH and 0.052 uA through the counter's supply switch, which EN holds off (CI run above).
 
 The counter is 88 of the kit's cells on 1551 um2 in a 3320 um2 core, routed with no violation; its flow closes at 2.03125 ns with no negative slack at the slow and fast corners with a 5 % derate (doc/design_notes.rst, Counter).
